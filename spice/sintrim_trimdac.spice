@@ -64,13 +64,4 @@ XU3F VTH REF TRIM3 TRIM3B IB_DAC VSSA sintrim_trimdac_unit
 XU3G VTH REF TRIM3 TRIM3B IB_DAC VSSA sintrim_trimdac_unit
 XU3H VTH REF TRIM3 TRIM3B IB_DAC VSSA sintrim_trimdac_unit
 
-* wire load estimates
-CW_GATE IB_DAC VSSA 5f
-CW_REF REF VSSA 4f
-CW_VTH VTH VSSA 4f
-CW_SEL0 TRIM0B VSSA 1f
-CW_SEL1 TRIM1B VSSA 1f
-CW_SEL2 TRIM2B VSSA 2f
-CW_SEL3 TRIM3B VSSA 3f
-
 .ends sintrim_trimdac
