@@ -31,10 +31,24 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# Parts not built yet
-layout drc lvs pex:
-	@echo "make $@: the layout is not drawn yet (signoff/pending: layout, channel_layout)" >&2
-	@exit 1
+# Drawn blocks; the others are still schematics
+DRAWN := sintrim_trimdac
+UNDRAWN := sintrim_bias sintrim_preamp sintrim_disc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/gds/%.gds)
+	@echo "make layout: not drawn yet: $(UNDRAWN) (signoff/pending: layout, channel_layout)" >&2
+
+build/gds/%.gds: layout/%.tcl
+	$(MAGIC) $<
+
+# Each drawn block through its own configuration
+drc lvs pex: layout
+	@for block in $(DRAWN); do \
+		echo "== $$block: $@"; \
+		signoff run signoff/$$block.toml --only $@ || exit 1; \
+	done
+	@echo "make $@: not drawn yet: $(UNDRAWN)" >&2
 
 model:
 	@echo "make model: the Verilog-A model is not written yet (signoff/pending: model, sintrim:spec:model_tot)" >&2
