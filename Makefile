@@ -15,9 +15,11 @@ samples = $(if $(filter 1,$(SEED)),2,$(SEED))
 
 all: test
 
-# Whole channel at one condition
+# Whole channel at one condition, with the bench's progress
 sim:
-	signoff sim $(CONFIG) channel --corner $(call corner_name,$(CORNER)) $(at_options)
+	@echo "channel at $(call corner_name,$(CORNER)) $(at_options)"
+	@tclsh scripts/follow.tcl build/signoff/sintrim.sim.channel '^(channel:|gain_uv_per_e|vth_v) ' \
+		signoff sim $(CONFIG) channel --corner $(call corner_name,$(CORNER)) $(at_options)
 
 # One mismatch sample's trim; signoff draws the seeds 1 to SEED (at least 2) as in a
 # sign-off run, and sample SEED is printed

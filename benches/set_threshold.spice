@@ -1,4 +1,10 @@
 * Threshold setting shared by the channel benches
+
+* copy of the injection MIM at its drawn size
+* Extraction renumbers the preamplifier's devices, so Cinj is read from this copy.
+* LVS holds the drawn MIM within 1 % of it.
+XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -13,7 +19,7 @@ let sweep_lo = pre_rest - 0.015
 let sweep_hi = pre_rest + 0.03
 set sweep_lo = "$&sweep_lo"
 set sweep_hi = "$&sweep_hi"
-let cinj = @c.xch.xpre.xci.c1[capacitance]
+let cinj = @c.xcinjcopy.c1[capacitance]
 set cinj_f = "$&cinj"
 let cinj_ff = cinj * 1e15
 echo "cinj_ff = $&cinj_ff"

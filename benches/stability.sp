@@ -2,17 +2,15 @@ sintrim preamplifier loop gain by Tian's method at AMPIN
 .include benches/sources.spice
 .param probe_v=0 probe_i=0
 
-* the channel's blocks with the loop broken between IN and the input gate
-XPRE in ampin inj pre vbl ib_in ib_cas ib_krum vdda 0 sintrim_preamp
-XDISC pre ref out ib_disc vdda 0 sintrim_disc
-XDAC vth ref trim0 trim1 trim2 trim3 ib_dac vdda 0 sintrim_trimdac
-XBIAS iref itrim vbl ib_in ib_cas ib_krum ib_disc ib_dac vdda 0 sintrim_bias
-
-* wire loads as in the channel
-CWPRE pre 0 3f
-CWREF ref 0 2f
-CWOUT out 0 4f
-CWVBL vbl 0 3f
+* the channel with the loop broken between IN and the input gate
+* It is named XCH with the wrapper's inner nets, so the wire loads reach it too.
+.subckt sintrim_channel_open IN AMPIN INJ VTH IREF ITRIM TRIM0 TRIM1 TRIM2 TRIM3 OUT VBL VDDA VSSA
+XPRE IN AMPIN INJ PRE VBL IB_IN IB_CAS IB_KRUM VDDA VSSA sintrim_preamp
+XDISC PRE REF OUT IB_DISC VDDA VSSA sintrim_disc
+XDAC VTH REF TRIM0 TRIM1 TRIM2 TRIM3 IB_DAC VDDA VSSA sintrim_trimdac
+XBIAS IREF ITRIM VBL IB_IN IB_CAS IB_KRUM IB_DISC IB_DAC VDDA VSSA sintrim_bias
+.ends
+XCH in ampin inj vth iref itrim trim0 trim1 trim2 trim3 out vbl vdda 0 sintrim_channel_open
 
 * probe: series source with + on the IN side, shunt current into the IN side
 VPROBE probe ampin dc 0 ac {probe_v}

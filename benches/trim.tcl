@@ -9,6 +9,8 @@ set targetElectrons 1000.0
 set stepElectrons 150.0
 set referenceCode 8
 set nominalItrim 9.6e-9
+set halfWidth 50.0
+set halvings 4
 
 proc Progress {text} {
     global started
@@ -16,7 +18,7 @@ proc Progress {text} {
 }
 
 proc Main {} {
-    global root targetElectrons stepElectrons referenceCode nominalItrim
+    global root targetElectrons stepElectrons referenceCode nominalItrim halfWidth halvings
     set folder [need SIGNOFF_DIR]
     set headerPath [need SIGNOFF_HEADER]
     set netlist [need SIGNOFF_NETLIST]
@@ -34,7 +36,7 @@ proc Main {} {
     write_deck [file join $folder sample.sp] "sintrim trim, this sample" \
         $headerPath $netlist $root
 
-    # set ITRIM and VTH on the mismatch-free channel
+    # set ITRIM for a 150 e- step on the mismatch-free channel
     Progress "chip-wide settings from the mismatch-free channel"
     set session [sintrim::session::start [file join $folder nominal.sp] [file join $folder nominal.log]]
     set rest [rest session]
@@ -44,24 +46,27 @@ proc Main {} {
     set_itrim session $nominalItrim
     set gain [gain session $cinj]
     lassign [drops session $dvdd [list 0 $referenceCode 15]] first referenceDrop last
-    set nominalStep [expr {($last - $first) / 15 / $gain}]
-    set scale [expr {$stepElectrons / $nominalStep}]
+    set scale [expr {$stepElectrons / ([step_electrons [list $first $last] $gain] / 15)}]
     set itrim [expr {$nominalItrim * $scale}]
     set referenceDrop [expr {$referenceDrop * $scale}]
     set_itrim session $itrim
     set_code session $referenceCode $dvdd
 
-    # put code 8 half a step below the target, so that 1000 e- lies between codes 7 and 8
-    set goal [expr {$targetElectrons - $stepElectrons / 2}]
+    # find the DC threshold at which the pulsed one is 1000 e-, the DC target
     set trip [dc_trip session [expr {[dict get $rest pre] + $referenceDrop}] $vdd]
-    set vth [expr {$trip + $goal * $gain}]
+    set vth [expr {$trip + $targetElectrons * $gain}]
     set_vth session $vth
-    set pulsed [threshold session $cinj $vdd $goal 150 6]
-    set vth [expr {$vth + ($goal - $pulsed) * $gain}]
-    sintrim::session::stop session
-    Progress [format "ITRIM %.4g A, VTH %.6g V" $itrim $vth]
+    set pulsed [threshold session $cinj $vdd $targetElectrons $halfWidth $halvings]
+    set offset [expr {$pulsed - $targetElectrons}]
+    set dcTarget [expr {$targetElectrons - $offset}]
 
-    # measure this sample at the same settings
+    # put code 8 half a step below the target, so that 1000 e- lies between codes 7 and 8
+    set vth [expr {$vth - ($offset + $stepElectrons / 2) * $gain}]
+    sintrim::session::stop session
+    Progress [format "ITRIM %.4g A, VTH %.6g V, pulsed minus DC %.1f e-, DC target %.1f e-" \
+        $itrim $vth $offset $dcTarget]
+
+    # measure this sample's DC thresholds at the same settings
     Progress "sample at the chip-wide settings"
     set session [sintrim::session::start [file join $folder sample.sp] [file join $folder sample.log]]
     set_itrim session $itrim
@@ -73,35 +78,41 @@ proc Main {} {
     set_code session $referenceCode $dvdd
     set trip [dc_trip session [expr {[dict get $rest pre] + [lindex $codeDrops $referenceCode]}] $vdd]
     set_vth session $vth
-    set dcThreshold [expr {($vth - $trip) / $gain}]
-    Progress [format "DC threshold at code %d: %.1f e-" $referenceCode $dcThreshold]
+    set dcThresholds [dc_thresholds $vth $trip $referenceCode $codeDrops $gain]
 
-    # bisect the pulsed threshold at code 8, before trim
-    set untrimmed [threshold session $cinj $vdd $dcThreshold 150 6]
+    # choose the code whose DC threshold lies nearest the DC target
+    set code [choose_code $dcThresholds $dcTarget]
+    Progress [format "DC threshold %.1f e- at code %d, %.1f e- at chosen code %d" \
+        [lindex $dcThresholds $referenceCode] $referenceCode [lindex $dcThresholds $code] $code]
+
+    # bisect the pulsed threshold before and after trim, about the DC prediction
+    set untrimmed [threshold session $cinj $vdd \
+        [expr {[lindex $dcThresholds $referenceCode] + $offset}] $halfWidth $halvings]
     Progress [format "pulsed threshold at code %d: %.1f e-" $referenceCode $untrimmed]
-
-    # choose the code from the DC steps, referred to the pulsed threshold
-    set predicted [predicted_thresholds $untrimmed $referenceCode $codeDrops $gain]
-    set code [choose_code $predicted $targetElectrons]
     if {$code == $referenceCode} {
         set trimmed $untrimmed
     } else {
         set_code session $code $dvdd
-        set trimmed [threshold session $cinj $vdd [lindex $predicted $code] 100 6]
+        set trimmed [threshold session $cinj $vdd \
+            [expr {[lindex $dcThresholds $code] + $offset}] $halfWidth $halvings]
     }
     sintrim::session::stop session
-    Progress [format "code %d, pulsed threshold %.1f e-" $code $trimmed]
+    Progress [format "pulsed threshold at code %d: %.1f e-" $code $trimmed]
 
     figure thr_untrimmed_e $untrimmed
     figure thr_trimmed_e $trimmed
     figure code $code
+    figure code_at_rail [expr {$code == 0 || $code == 15}]
+    figure dc_threshold_e [lindex $dcThresholds $code]
+    figure pulsed_minus_dc_e [expr {$trimmed - [lindex $dcThresholds $code]}]
+    figure dc_target_e $dcTarget
     figure gain_uv_per_e [expr {$gain * 1e6}]
     figure step_e [step_electrons $codeDrops $gain]
-    figure pulsed_minus_dc_e [expr {$untrimmed - $dcThreshold}]
     figure cinj_ff [expr {$cinj * 1e15}]
     figure fires_at_rest [expr {$untrimmed < 0}]
     figure itrim_na [expr {$itrim * 1e9}]
     figure vth_v $vth
+    figure cpu_s [cpu_seconds]
 }
 
 set started [clock milliseconds]

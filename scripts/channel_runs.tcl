@@ -8,9 +8,9 @@ source [file join $sintrim::channel::scripts measure.tcl]
 source [file join $sintrim::channel::scripts spice_session.tcl]
 
 namespace eval sintrim::channel {
-    namespace export write_deck nominal_header rest set_code set_vth set_itrim \
-        set_leakage step_volts inject gain drops dc_trip fired fires threshold \
-        predicted_thresholds step_electrons need figure
+    namespace export write_deck nominal_header injection_mim rest set_code set_vth \
+        set_itrim set_leakage step_volts inject gain drops dc_trip fired fires threshold \
+        predicted_thresholds dc_thresholds step_electrons cpu_seconds need figure
     namespace import ::sintrim::measure::*
     variable electron 1.602176634e-19
     variable injectAt 50e-9
@@ -33,14 +33,73 @@ proc sintrim::channel::figure {name value} {
 }
 
 # Deck of the channel in its testbench, on one header and netlist
+# A copy of the injection MIM, at the size that the netlist holds between IN and
+# INJ, gives the run its Cinj: extraction renumbers the preamplifier's devices.
 proc sintrim::channel::write_deck {path title header netlist root} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    lassign [injection_mim $text] width length
     set channel [open $path w]
     puts $channel $title
     puts $channel ".include \"$header\""
     puts $channel ".include \"$netlist\""
     puts $channel ".include \"[file join $root benches channel_env.spice]\""
+    puts $channel "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
     puts $channel ".end"
     close $channel
+}
+
+# Width and length in um of the MIM between IN and INJ in the preamplifier
+proc sintrim::channel::injection_mim {text} {
+    set inside 0
+    set found {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "sintrim_preamp"}]
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [lsearch -glob $words *cap_mim_m3_1] != 3} {
+            continue
+        }
+        if {[lsort [lrange $words 1 2]] ne {in inj}} {
+            continue
+        }
+        set size [dict create]
+        foreach word [lrange $words 4 end] {
+            if {[regexp {^([wl])=(.+)$} $word -> key number]} {
+                dict set size $key [Microns $number $line]
+            }
+        }
+        if {![dict exists $size w] || ![dict exists $size l]} {
+            error "injection MIM without w and l: $line"
+        }
+        lappend found [list [dict get $size w] [dict get $size l]]
+    }
+    if {[llength $found] != 1} {
+        error "expected one MIM between IN and INJ in sintrim_preamp, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# A size as the netlist writes it (2.1, 2.1u or 2100000u in um scale) in um
+proc sintrim::channel::Microns {text line} {
+    if {[regexp {^([-+0-9.eE]+)u$} $text -> number] && [string is double -strict $number]} {
+        set value [expr {$number > 1e3 ? $number * 1e-6 : $number}]
+    } elseif {[string is double -strict $text]} {
+        set value $text
+    } else {
+        error "unreadable size \"$text\" in: $line"
+    }
+    if {$value <= 0} {
+        error "size must be positive in: $line"
+    }
+    return $value
 }
 
 # The same header with mismatch switched off
@@ -56,7 +115,7 @@ proc sintrim::channel::rest {sessionVariable} {
     dict create vdd [sintrim::session::value session v(vdda_source)] \
         dvdd [sintrim::session::value session v(dvdd_source)] \
         pre [sintrim::session::value session v(xch.pre)] \
-        cinj [sintrim::session::value session {@c.xch.xpre.xci.c1[capacitance]}]
+        cinj [sintrim::session::value session {@c.xcinjcopy.c1[capacitance]}]
 }
 
 proc sintrim::channel::set_code {sessionVariable code dvdd} {
@@ -240,4 +299,47 @@ proc sintrim::channel::step_electrons {drops gainVoltsPerElectron} {
         error "a step needs at least two codes"
     }
     expr {([lindex $drops end] - [lindex $drops 0]) / ([llength $drops] - 1) / $gainVoltsPerElectron}
+}
+
+# DC threshold in electrons at every code, from the DC trip at one code
+# REF is VTH less the code's drop, so the trip at another code moves by the
+# difference of the drops.
+proc sintrim::channel::dc_thresholds {vth trip tripCode drops gainVoltsPerElectron} {
+    if {$gainVoltsPerElectron <= 0} {
+        error "gain must be positive, got $gainVoltsPerElectron"
+    }
+    if {$tripCode < 0 || $tripCode >= [llength $drops]} {
+        error "trip code $tripCode has no drop"
+    }
+    set reference [lindex $drops $tripCode]
+    set result {}
+    foreach drop $drops {
+        lappend result [expr {($vth - $trip + $reference - $drop) / $gainVoltsPerElectron}]
+    }
+    return $result
+}
+
+# CPU seconds of this process and of its ended children
+# /proc counts in USER_HZ, which Linux fixes at 100 for every kernel.
+proc sintrim::channel::cpu_seconds {{statPath ""}} {
+    if {$statPath eq ""} {
+        set statPath /proc/[pid]/stat
+    }
+    set channel [open $statPath r]
+    set text [read $channel]
+    close $channel
+    # Fields after the command name, which sits in parentheses and may hold spaces
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4} {
+        error "unreadable $statPath"
+    }
+    set total 0
+    foreach tick $ticks {
+        if {![string is entier -strict $tick]} {
+            error "unreadable $statPath"
+        }
+        incr total $tick
+    }
+    expr {$total / 100.0}
 }

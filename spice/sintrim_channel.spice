@@ -7,14 +7,4 @@ XDISC PRE REF OUT IB_DISC VDDA VSSA sintrim_disc
 XDAC VTH REF TRIM0 TRIM1 TRIM2 TRIM3 IB_DAC VDDA VSSA sintrim_trimdac
 XBIAS IREF ITRIM VBL IB_IN IB_CAS IB_KRUM IB_DISC IB_DAC VDDA VSSA sintrim_bias
 
-* wire loads between blocks, estimated
-CWPRE PRE VSSA 3f
-CWREF REF VSSA 2f
-CWOUT OUT VSSA 4f
-CWVBL VBL VSSA 3f
-CWIBIN IB_IN VSSA 2f
-CWIBCAS IB_CAS VSSA 2f
-CWIBKRUM IB_KRUM VSSA 2f
-CWIBDISC IB_DISC VSSA 2f
-CWIBDAC IB_DAC VSSA 2f
 .ends

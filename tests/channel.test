@@ -85,4 +85,87 @@ test nominal-1.2 {a header already without mismatch is kept} -body {
     nominal_header ".param MC_MM_SWITCH=0\n.temp 27"
 } -result ".param MC_MM_SWITCH=0\n.temp 27"
 
+# Injection MIM from the netlist
+
+test mim-1.1 {the MIM between IN and INJ, either plate first, other MIMs skipped} -body {
+    injection_mim ".subckt other IN INJ\nXC IN INJ sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n.ends\n.subckt sintrim_preamp IN AMPIN INJ OUT\nXCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3\nX7 INJ IN sky130_fd_pr__cap_mim_m3_1 w=2.1 l=1.05\n.ends"
+} -match near -result {{2.1 1.05} 1e-9}
+
+test mim-1.2 {sizes in the extractor's scale and continued lines} -body {
+    injection_mim ".subckt sintrim_preamp IN INJ\nX0 IN INJ sky130_fd_pr__cap_mim_m3_1\n+ l=2100000u w=4200000u\n.ends"
+} -match near -result {{4.2 2.1} 1e-9}
+
+test mim-1.3 {the preamplifier's own MIM is the size the plain decks copy} -body {
+    set channel [open [file join [file dirname $here] spice sintrim_preamp.spice] r]
+    set preamp [read $channel]
+    close $channel
+    set channel [open [file join [file dirname $here] benches set_threshold.spice] r]
+    set copy [read $channel]
+    close $channel
+    regexp {XCINJCOPY\s+0\s+0\s+\S+\s+w=(\S+)\s+l=(\S+)} $copy -> width length
+    expr {[injection_mim $preamp] eq [list $width $length]}
+} -result 1
+
+test mim-2.1 {no MIM between IN and INJ is an error} -body {
+    injection_mim ".subckt sintrim_preamp IN INJ OUT\nXCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n.ends"
+} -returnCodes error -match glob -result {*found 0*}
+
+test mim-2.2 {two of them is an error} -body {
+    injection_mim ".subckt sintrim_preamp IN INJ\nXA IN INJ sky130_fd_pr__cap_mim_m3_1 w=1 l=1\nXB IN INJ sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends"
+} -returnCodes error -match glob -result {*found 2*}
+
+test mim-2.3 {a garbled size is an error} -body {
+    injection_mim ".subckt sintrim_preamp IN INJ\nXA IN INJ sky130_fd_pr__cap_mim_m3_1 w=two l=1\n.ends"
+} -returnCodes error -match glob -result {*unreadable size*}
+
+# DC thresholds from the trip at one code
+
+test dc-1.1 {the threshold falls by each code's extra drop} -body {
+    dc_thresholds 0.520 0.512 1 {0.0 0.8e-3 2.4e-3} 8e-6
+} -match near -result {{1100 1000 800} 1e-6}
+
+test dc-1.2 {a trip above VTH gives a negative threshold} -body {
+    dc_thresholds 0.510 0.512 0 {0.0 0.8e-3} 8e-6
+} -match near -result {{-250 -350} 1e-6}
+
+test dc-2.1 {a trip code without a drop is an error} -body {
+    dc_thresholds 0.52 0.51 2 {0.0 1e-3} 8e-6
+} -returnCodes error -match glob -result {*no drop*}
+
+test dc-2.2 {a gain of zero is an error} -body {
+    dc_thresholds 0.52 0.51 0 {0.0 1e-3} 0
+} -returnCodes error -match glob -result {*positive*}
+
+# CPU time
+
+test cpu-1.1 {user, system and children's ticks add up} -setup {
+    set path [file join [temporaryDirectory] stat_[pid]]
+    set channel [open $path w]
+    puts $channel "4242 (tcl sh) S 1 2 3 0 -1 4194304 10 20 0 0 150 50 700 100 20 0 1 0"
+    close $channel
+} -body {
+    cpu_seconds $path
+} -cleanup {
+    file delete $path
+} -match near -result {10.0 1e-9}
+
+test cpu-1.2 {this process reads a time} -body {
+    expr {[cpu_seconds] >= 0}
+} -result 1
+
+test cpu-2.1 {a garbled file is an error} -setup {
+    set path [file join [temporaryDirectory] stat_[pid]]
+    set channel [open $path w]
+    puts $channel "4242 (tclsh) S 1 2"
+    close $channel
+} -body {
+    cpu_seconds $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*unreadable*}
+
+test cpu-2.2 {a missing file is an error} -body {
+    cpu_seconds /nonexistent/stat
+} -returnCodes error -match glob -result {*no such file*}
+
 cleanupTests
