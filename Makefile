@@ -11,7 +11,7 @@ corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1))
 at_options = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 samples = $(if $(filter 1,$(SEED)),2,$(SEED))
 
-.PHONY: all sim trim test signoff layout drc lvs pex model
+.PHONY: all sim trim test signoff crossings layout drc lvs pex model
 
 all: test
 
@@ -32,6 +32,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings:
+	tclsh scripts/crossings.tcl
 
 # Parts not built yet
 layout drc lvs pex:
