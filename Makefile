@@ -11,13 +11,15 @@ corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1))
 at_options = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 samples = $(if $(filter 1,$(SEED)),2,$(SEED))
 
-.PHONY: all sim trim test signoff layout drc lvs pex model
+.PHONY: all sim trim test signoff crossings layout drc lvs pex model
 
 all: test
 
-# Whole channel at one condition
+# Whole channel at one condition, with the bench's progress
 sim:
-	signoff sim $(CONFIG) channel --corner $(call corner_name,$(CORNER)) $(at_options)
+	@echo "channel at $(call corner_name,$(CORNER)) $(at_options)"
+	@tclsh scripts/follow.tcl build/signoff/sintrim.sim.channel '^(channel:|gain_uv_per_e|vth_v) ' \
+		signoff sim $(CONFIG) channel --corner $(call corner_name,$(CORNER)) $(at_options)
 
 # One mismatch sample's trim; signoff draws the seeds 1 to SEED (at least 2) as in a
 # sign-off run, and sample SEED is printed
@@ -30,6 +32,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings:
+	tclsh scripts/crossings.tcl
 
 # Drawn blocks; the others are still schematics
 DRAWN := sintrim_trimdac
