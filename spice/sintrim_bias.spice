@@ -93,13 +93,4 @@ XDAC IB_DAC PDAC VDDA sintrim_bias_unitp
 * MIM to VSSA keeps PDAC low while VDDA ramps, so the PMOS diode, not the 5 to 20 nA copy, sets the start-up time.
 XCPD PDAC VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* wire load estimates
-CW_VBL VBL VSSA 5f
-CW_IREF IREF VSSA 3f
-CW_PBIAS PBIAS VSSA 3f
-CW_KGATE KGATE VSSA 2f
-CW_KCAS KCAS VSSA 2f
-CW_TGATE TGATE VSSA 1f
-CW_PDAC PDAC VSSA 2f
-
 .ends sintrim_bias
