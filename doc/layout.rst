@@ -1,0 +1,248 @@
+Layout
+======
+
+Each block of the channel is drawn by one Magic Tcl script under
+``layout/``. The script places the PDK's own generated devices
+(``magic::gencell sky130::...``), each with its own guard ring, and wires
+them with metal that it draws itself. Every port is labelled on metal in the
+top cell. The trim DAC and the bias block are drawn. The preamplifier and
+the discriminator are still schematics, and the assembly of the four blocks
+into the 50 um pitch is not built yet.
+
+Building and checking
+---------------------
+
+Build the GDS of every drawn block into ``build/gds/``:
+
+.. code-block:: sh
+
+   make layout
+
+A script can also be run alone from the repository root:
+
+.. code-block:: sh
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sintrim_trimdac.tcl
+
+The script prints the block's size, writes ``build/gds/CELL.gds`` and then
+runs Magic's full DRC, whose error count it prints. Sign-off is done by the
+``signoff`` command, one configuration per drawn block:
+
+.. code-block:: sh
+
+   make drc lvs pex
+   signoff run signoff/sintrim_trimdac.toml
+   signoff run signoff/sintrim_bias.toml
+
+``make drc``, ``make lvs`` and ``make pex`` run that group of checks on every
+drawn block and name the blocks that are not drawn yet. A whole
+``signoff run`` adds the block's own row at the three corners and, for the
+trim DAC, the planted layout fault. Note that the GDS must be built before
+any ``signoff run``, because ``signoff/sintrim.toml`` also simulates the
+extracted trim DAC and bias block in every row.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Devices matched by LVS
+     - Configuration
+   * - ``sintrim_trimdac``
+     - 37.88
+     - 43.67
+     - 59
+     - ``signoff/sintrim_trimdac.toml``
+   * - ``sintrim_bias``
+     - 46.98
+     - 40.80
+     - 57
+     - ``signoff/sintrim_bias.toml``
+
+Both fit within the 50 um channel pitch. The sizes are those of the GDS
+bounding box.
+
+Trim DAC
+--------
+
+.. figure:: sintrim_trimdac.png
+
+   ``$PYTHON_EXE layout/png.py build/gds/sintrim_trimdac.gds doc/sintrim_trimdac.png``
+
+The fifteen current units are one unit cell repeated in two rows of ten
+columns, mirrored about the centre line. A unit is its sink (W 1 um, L 4 um,
+turned upright), the REF switch and the VTH switch further out, and then a
+select channel of eight metal2 tracks (TRIM0, TRIM0B up to TRIM3B). The
+outer columns hold dummy sinks with every terminal on VSSA.
+
+The units of each bit lie point-symmetric about the centre of the array, so
+each bit's centroid falls on that centre:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+   * - Upper
+     - dummy
+     - 3
+     - 2
+     - 3
+     - 1
+     - 0
+     - 3
+     - 2
+     - 3
+     - dummy
+   * - Lower
+     - dummy
+     - 3
+     - 2
+     - 3
+     - IB_DAC diode
+     - 1
+     - 3
+     - 2
+     - 3
+     - dummy
+
+The single LSB unit pairs with the IB_DAC diode, which is the same device as
+a sink. The sink sources join on a metal1 VSSA rail along the centre line,
+and the sink gates on a metal2 rail in each row. The select inverters sit
+below the lower channel, and a metal1 bus on the right joins the two
+channels. The four 25 kOhm poly resistor bodies share one guard ring above
+the array. The 200 fF REF capacitor lies over the lower channel with its
+bottom plate on VSSA, which shields the select lines from REF.
+
+Bias block
+----------
+
+.. figure:: sintrim_bias.png
+
+   ``$PYTHON_EXE layout/png.py build/gds/sintrim_bias.gds doc/sintrim_bias.png``
+
+From the bottom, the block holds a row of the five 15 nA stacks (the
+Krummenacher mirror pair with the Ikrum copy between them, then the ITRIM
+master and its copy), two rows of 50 nA stacks, and two rows of 10 nA PMOS
+units that face each other across their output channel. Each NMOS stack is
+its mirror device with its cascode above it. The 50 nA rows place each
+output pair symmetric about the row centre among the ten IREF masters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Stacks, left to right
+   * - Upper 50 nA
+     - IREF, IB_IN, IREF, IB_DISC, IB_DISC, IREF, IB_IN, IREF
+   * - Lower 50 nA
+     - IREF, IREF, IREF, PBIAS feed, IREF, IREF, IREF
+   * - Upper PMOS
+     - IB_CAS, PBIAS, IB_CAS, KCAS, PBIAS, IB_CAS, KCAS, PBIAS
+   * - Lower PMOS
+     - PDAC, IB_DAC, PBIAS, IB_CAS, KCAS, PBIAS, IB_CAS
+
+The two PMOS rows are offset by half a pitch. The VBL and PDAC filter
+capacitors lie over the 50 nA rows, with their bottom plates on VSSA. The
+gate lines cross between rows on metal3 connectors at the left and right
+edges.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Port
+     - Layer
+   * - ``sintrim_trimdac``
+     - VTH, REF
+     - metal3, on the connectors at the left edge
+   * - ``sintrim_trimdac``
+     - TRIM0 to TRIM3
+     - metal2, on the lower select channel
+   * - ``sintrim_trimdac``
+     - IB_DAC
+     - metal2, at the left edge
+   * - ``sintrim_trimdac``
+     - VDDA, VSSA
+     - metal1
+   * - ``sintrim_bias``
+     - IREF, VBL
+     - metal3, on the connectors at the left edge
+   * - ``sintrim_bias``
+     - ITRIM, IB_IN, IB_DISC, IB_KRUM, IB_CAS, IB_DAC
+     - metal2
+   * - ``sintrim_bias``
+     - VDDA, VSSA
+     - metal1
+
+Results
+-------
+
+Both blocks pass DRC (the kit's KLayout deck and Magic's full rules) and LVS,
+and each configuration ends with SIGNOFF PASS. Each has one row of its own
+on the extracted block alone, at the nominal setting and without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim DAC differential nonlinearity at ITRIM 9.6 nA (LSB)
+     - at most 0.5
+     - 0.0016
+     - 0.0019
+     - 0.0013
+   * - Trim DAC full scale, code 0 to 15 (mV, printed)
+     -
+     - 14.78
+     - 15.84
+     - 13.41
+   * - Bias copies against their ratios to IREF and ITRIM (%)
+     - at most 5
+     - 0.71
+     - 1.36
+     - 1.18
+
+The DAC row holds the DNL to half an LSB, so that every step lies between
+0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
+IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
+block that it feeds, with 0.2, 0.2, 0.1 and 0.03 times IREF and with ITRIM.
+Neither row is run with mismatch, so it checks the drawn connections and
+the systematic errors, not the matching.
+
+Planted fault
+-------------
+
+``tests/faults/trimdac_unit_on_wrong_bit.patch`` mistypes one slot of the
+DAC's placement pattern, so that an MSB unit steers on TRIM2. Its
+``[[fault]]`` entry in ``signoff/sintrim_trimdac.toml`` rebuilds the GDS with
+``make layout`` and must fail LVS, which finds one TRIM3 gate too few and
+one TRIM2 gate too many.
+
+Traps
+-----
+
+The GDS is written before the script's own DRC check, because a write after
+Magic's DRC loses the resistor implant (see the failure note "Resistor
+implant lost after Magic's DRC"). Give each generated device guard-ring
+contacts on one side, or on two opposite sides, never on two sides that meet
+at a corner (see "Guard-ring contacts on two sides of one device").
