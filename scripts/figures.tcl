@@ -181,6 +181,46 @@ proc sintrim::figures::startup {folder vdd preDc refDc {injectAt 140e-6} {tolera
     dict create settle_us [expr {$settle * 1e6}] hit_after_ramp $hit
 }
 
+# Supply step
+
+# Each run steps VDDA at stepAt from rest. An excursion is the largest
+# distance from the level just before the step, over the rest of the record,
+# taken over both runs. Every OUT rising edge in either run is a false hit.
+proc sintrim::figures::supply {folder vdd gainVoltsPerElectron {stepAt 2e-6}} {
+    if {$gainVoltsPerElectron <= 0} {
+        error "the pulsed gain must be positive, got $gainVoltsPerElectron"
+    }
+    set half [expr {$vdd / 2}]
+    set falseHits 0
+    set largest [dict create v(xch.pre) 0.0 v(xch.ref) 0.0]
+    foreach direction {up down} {
+        set data [Trace $folder supply_$direction.txt]
+        set time [dict get $data time]
+
+        # Take each node's largest distance from its rest after the step
+        foreach node {v(xch.pre) v(xch.ref)} {
+            set trace [dict get $data $node]
+            set rest [value_at $time $trace [expr {$stepAt - 1e-9}]]
+            set excursion [dict get $largest $node]
+            foreach t $time y $trace {
+                if {$t >= $stepAt && abs($y - $rest) > $excursion} {
+                    set excursion [expr {abs($y - $rest)}]
+                }
+            }
+            dict set largest $node $excursion
+        }
+
+        # Count OUT's rising edges
+        incr falseHits [llength [crossings $time [dict get $data v(out)] $half rise]]
+    }
+    set pre [dict get $largest v(xch.pre)]
+    set ref [dict get $largest v(xch.ref)]
+    dict create pre_excursion_e [expr {$pre / $gainVoltsPerElectron}] \
+        ref_excursion_e [expr {$ref / $gainVoltsPerElectron}] \
+        pre_excursion_mv [expr {$pre * 1e3}] ref_excursion_mv [expr {$ref * 1e3}] \
+        false_hits $falseHits
+}
+
 # Command line
 
 proc sintrim::figures::Print {figures} {
@@ -206,6 +246,7 @@ proc sintrim::figures::main {bench} {
         noise {Print [noise $folder [expr {[LogValue $folder gain_uv_per_e] * 1e-6}]]}
         stability {Print [stability $folder]}
         startup {Print [startup $folder $vdd [LogValue $folder pre_dc_v] [LogValue $folder ref_dc_v]]}
+        supply {Print [supply $folder $vdd [expr {[LogValue $folder gain_uv_per_e] * 1e-6}]]}
         default {error "unknown bench \"$bench\""}
     }
 }

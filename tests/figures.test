@@ -225,6 +225,92 @@ test startup-1.3 {a channel deaf after the ramp reports the whole record} -setup
     dict get [sintrim::figures::startup $scratch 1.8 0.5 0.51] settle_us
 } -match near -result {150.0 0.01}
 
+# Supply step
+
+# Both runs rest until 2 us, then PRE and REF move by the given volts from
+# 3 us to 5 us; OUT pulses high at each time listed
+proc SupplyRun {direction pre ref {pulses {}}} {
+    set rows {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 50e-9}]
+        set bump [expr {$t >= 3e-6 && $t < 5e-6}]
+        set out 0.0
+        foreach start $pulses {
+            if {$t >= $start && $t < $start + 200e-9} {
+                set out 1.8
+            }
+        }
+        lappend rows [list $t [expr {0.5 + $bump * $pre}] [expr {0.52 + $bump * $ref}] $out]
+    }
+    Write supply_$direction.txt "time v(xch.pre) v(xch.ref) v(out)" $rows
+}
+
+test supply-1.1 {excursions in electrons, either sign} -setup {
+    SupplyRun up 0.004 -0.0016
+    SupplyRun down -0.002 0.0008
+} -body {
+    set figures [sintrim::figures::supply $scratch 1.8 8e-6]
+    list [dict get $figures pre_excursion_e] [dict get $figures ref_excursion_e] \
+        [dict get $figures pre_excursion_mv] [dict get $figures false_hits]
+} -match near -result {{500.0 200.0 4.0 0} 0.01}
+
+test supply-1.2 {the larger excursion wins from either run} -setup {
+    SupplyRun up 0.001 0.0005
+    SupplyRun down -0.003 -0.0002
+} -body {
+    set one [sintrim::figures::supply $scratch 1.8 8e-6]
+    SupplyRun up 0.003 0.0002
+    SupplyRun down -0.001 -0.0005
+    set two [sintrim::figures::supply $scratch 1.8 8e-6]
+    list [dict get $one pre_excursion_e] [dict get $one ref_excursion_e] \
+        [dict get $two pre_excursion_e] [dict get $two ref_excursion_e]
+} -match near -result {{375.0 62.5 375.0 62.5} 0.01}
+
+test supply-1.3 {a move before the step is not an excursion} -setup {
+    set rows {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 50e-9}]
+        set pre [expr {$t < 1e-6 ? 0.45 : 0.5}]
+        lappend rows [list $t $pre 0.52 0.0]
+    }
+    Write supply_up.txt "time v(xch.pre) v(xch.ref) v(out)" $rows
+    SupplyRun down 0.0 0.0
+} -body {
+    dict get [sintrim::figures::supply $scratch 1.8 8e-6] pre_excursion_e
+} -match near -result {0.0 0.01}
+
+test supply-1.4 {every OUT rising edge in both runs is a false hit} -setup {
+    SupplyRun up 0.004 0.0 {2.5e-6 6e-6}
+    SupplyRun down -0.004 0.0 {7e-6}
+} -body {
+    dict get [sintrim::figures::supply $scratch 1.8 8e-6] false_hits
+} -result 3
+
+test supply-2.1 {a missing run is an error} -setup {
+    file delete -force [file join $scratch supply_down.txt]
+    SupplyRun up 0.004 0.0
+} -body {
+    sintrim::figures::supply $scratch 1.8 8e-6
+} -returnCodes error -match glob -result {*not found*}
+
+test supply-2.2 {a garbled run is an error} -setup {
+    SupplyRun up 0.004 0.0
+    Write supply_down.txt "time v(xch.pre) v(xch.ref) v(out)" {{0 0.5 0.52 0} {1e-6 0.5 x 0} {2e-6 0.5 0.52 0}}
+} -body {
+    sintrim::figures::supply $scratch 1.8 8e-6
+} -returnCodes error -match glob -result {*not a number*}
+
+test supply-2.3 {a run without REF is an error} -setup {
+    SupplyRun up 0.004 0.0
+    Write supply_down.txt "time v(xch.pre) v(out)" {{0 0.5 0} {1e-6 0.5 0} {3e-6 0.5 0}}
+} -body {
+    sintrim::figures::supply $scratch 1.8 8e-6
+} -returnCodes error -match glob -result {*v(xch.ref)*}
+
+test supply-2.4 {a gain of zero is an error} -body {
+    sintrim::figures::supply $scratch 1.8 0.0
+} -returnCodes error -match glob -result {*positive*}
+
 # Run log values
 
 test log-1.1 {the last value printed under a name} -setup {
