@@ -89,9 +89,8 @@ XTS PDAC TGATE ITRIM TS_M VSSA sintrim_bias_unitk
 XPD PDAC PDAC VDDA sintrim_bias_unitp
 XDAC IB_DAC PDAC VDDA sintrim_bias_unitp
 
-* hold PDAC down at power-up
-* MIM to VSSA keeps PDAC low while VDDA ramps, so the PMOS diode, not the 5 to 20 nA copy, sets the start-up time.
-XCPD PDAC VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* no capacitor on PDAC
+* The diode gates hold PDAC to VDDA; a capacitor to VSSA would turn a VDDA step into a DAC current step.
 
 * wire load estimates
 CW_VBL VBL VSSA 5f
