@@ -18,19 +18,26 @@ XRF2 RF1 VDDA RF2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 XRF3 RF2 VDDA RF3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRF4 RF3 VDDA RF4 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRF5 RF4 VDDA FOLDG VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCFG VSSA FOLDG VSSA VSSA sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* Accumulation-mode PMOS in its own well on FOLDG, gate on VDDA. It holds the fold source's
+* source-gate voltage through a VDDA step, and stays near its full 3 pF at every corner.
+XCFG FOLDG VDDA FOLDG FOLDG sky130_fd_pr__pfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * folded cascode
-XM3 OUT VCASP FOLD VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L at the minimum: a longer cascode left the loop at 59 degrees at ff_hot
+XM3 OUT VCASP FOLD VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output sink, six fingers of the IB_CAS diode's unit, long for a low noise current
 XM5D IB_CAS IB_CAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XM5 OUT CASG VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=8 nf=6 ad=0.44 as=0.58 pd=4.74 ps=6.32
 
 * filter the output sink's gate, which would carry the IB_CAS line's noise six times over
-XRC1 IB_CAS VDDA RC1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRC2 RC1 VDDA RC2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRC3 RC2 VDDA CASG VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Poly, about 360 kOhm: triode devices with their gates on VDDA coupled a VDDA step onto CASG.
+XRC1 IB_CAS RC1 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
+XRC2 RC1 RC2 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
+XRC3 RC2 RC3 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
+XRC4 RC3 RC4 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
+XRC5 RC4 RC5 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
+XRC6 RC5 CASG VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
 XCCG VSSA CASG VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cascode bias
@@ -60,13 +67,25 @@ XMKB KD OUT KS VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.74 pd=8.6
 * 96 um2 each for 0.85 mV of offset; the gates are held by CK, so their channel charge is harmless
 XMPD KD KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPL IN KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* about 2 pF; tied to VSSA so that the diode charges it quickly at power-up
-XCK VSSA KD VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* about 1 pF to VDDA, in accumulation like XCFG, so that a VDDA step leaves the mirror alone
+XCK KD VDDA KD KD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* start-up
+* Both gate filters start at VDDA with their PMOS off. SUZ pulls them down until the fold
+* source and the leakage mirror both conduct and charge SUY, which then holds SUZ at VSSA.
+XSU1 SUA FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2 SUY KD SUA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUC SUY VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XSUP SUZ SUY VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUN SUZ SUY VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUF FOLDG SUZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUK KD SUZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * feedback, injection and load capacitors, bottom plates on OUT, INJ and VSSA
 XCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCI IN INJ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCL OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* CL is small because a larger load lowers the pulsed gain more than the noise
+XCL OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * wire loads and MIM bottom plates, estimated
 CWIN IN VSSA 2f
@@ -74,4 +93,7 @@ CWOUT OUT VSSA 5f
 CWINJ INJ VSSA 1f
 CWFOLD FOLD VSSA 1f
 CWKD KD VSSA 1f
+* wells of XCFG and XCK to the substrate
+CWFGW FOLDG VSSA 40f
+CWKDW KD VSSA 15f
 .ends
