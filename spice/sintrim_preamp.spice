@@ -41,9 +41,10 @@ XRC6 RC5 CASG VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
 XCCG VSSA CASG VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cascode bias
-* 50 nA through a diode and a triode device; both at l=20, the longest the kit bins,
-* to drop about 1.3 V so that the fold source keeps 0.23 V at ss_cold
-XM6 VCASP IB_CAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* About 25 nA from two IB_CAS units in series, through a diode and a triode device at
+* l=20, the longest the kit bins. With the short cascode the fold source keeps 0.36 V at ss_cold.
+XM6A VCASP IB_CAS CASN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM6B CASN IB_CAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XM7A CASB VCASP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM7B VCASP VCASP CASB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 0.5 pF, so the bias stack's noise stays below the shaping band

@@ -40,3 +40,8 @@ Fix. The cascode (XM3) is at the minimum length and CL is 4 um2 of MIM. The
 pair stays at 16 um2. A capacitor on the common source and a smaller pair gave
 more margin, but the first costs noise and the second doubles the pair's share
 of the threshold spread.
+
+The short cascode has a lower threshold, so FOLD fell from 1.49 V to 1.19 V at
+tt, and the fold source's channel-length modulation raised the idle power from
+7.322 uW to 7.348 uW (power bench at tt). The cascode bias stack now runs from
+two IB_CAS units in series, about 25 nA, which brings the channel to 7.296 uW.
