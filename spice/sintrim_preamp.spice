@@ -7,8 +7,9 @@ XM1 FOLD AMPIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=1.45 as=2.9 
 
 * fold source, 18 fingers of the IB_IN diode's unit
 * the kit's models are binned, so mirror ratios count unit fingers, never widths
-XM2D IB_IN IB_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=18 l=2 nf=18 ad=2.61 as=2.9 pd=23.2 ps=25.8
+* L 8 um puts the fold source nearer strong inversion, so less of its noise reaches FOLD
+XM2D IB_IN IB_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=18 l=8 nf=18 ad=2.61 as=2.9 pd=23.2 ps=25.8
 
 * filter the fold source's gate
 * The mirror multiplies the IB_IN line's noise by 18, and it would dominate the noise at PRE.
