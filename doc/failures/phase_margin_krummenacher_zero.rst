@@ -40,13 +40,13 @@ the crossing up also moved ENC, which is 173 e- at ff_hot against 175 e-.
      - 171.5
 
 Fix. The cascode (XM3) is at the minimum length and CL is 4 um2 of MIM. The
-fold source is 8 um long, nearer strong inversion, which takes 1.5 e- of
-noise back. The pair stays at 16 um2. A capacitor on the common source and a smaller pair gave
-more margin, but the first costs noise and the second doubles the pair's share
-of the threshold spread.
+fold source is 8 um long, nearer strong inversion, which takes 1.5 e- of noise
+back. The pair stays at 16 um2. A capacitor on the common source and a smaller
+pair gave more margin, but the first costs noise and the second raises the
+pair's share of the threshold spread by 40 %.
 
 The short cascode has a lower threshold, so FOLD fell from 1.49 V to 1.19 V at
 tt, and the fold source's channel-length modulation raised the idle power from
 7.322 uW to 7.348 uW (power bench at tt). The cascode bias stack now runs from
-two IB_CAS units in series, about 25 nA, which brought the channel to 7.296 uW, and 7.305 uW with the longer fold
-source.
+two IB_CAS units in series, about 25 nA, which brought the channel to 7.296
+uW, and 7.305 uW with the longer fold source.
