@@ -155,8 +155,10 @@ output pair symmetric about the row centre among the ten IREF masters:
    * - Lower PMOS
      - PDAC, IB_DAC, PBIAS, IB_CAS, KCAS, PBIAS, IB_CAS
 
-The two PMOS rows are offset by half a pitch. The VBL and PDAC filter
-capacitors lie over the 50 nA rows, with their bottom plates on VSSA. The
+The two PMOS rows are offset by half a pitch. The VBL filter capacitor lies
+over the 50 nA rows, with its bottom plate on VSSA. PDAC has no filter
+capacitor, because one to VSSA would turn a VDDA step into a DAC current
+step. The
 gate lines cross between rows on metal3 connectors at the left and right
 edges.
 

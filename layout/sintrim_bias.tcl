@@ -157,7 +157,7 @@ proc hline {x1 x2 y} {
 # NB: 50 nA stacks, outputs up into channel NAB
 # NA: 50 nA stacks turned over, outputs down into channel NAB
 # P2, P1: PMOS units facing each other across channel PA
-# The MIMs lie over NA and NB, clear of the metal3 connectors at both edges.
+# The MIM lies over NA and NB, clear of the metal3 connectors at both edges.
 set x_pdac 0.35
 set x_vbl 1.15
 set x_iref 1.9
@@ -310,25 +310,18 @@ rect metal3 [expr {$x_pbias - 0.2}] $t_pbias [expr {$x_pbias + 0.2}] $y_g1
 rect metal3 [expr {$x_kcas - 0.2}] $t_kcas [expr {$x_kcas + 0.2}] $t_kcas_p
 rect metal3 [expr {$x_pdac - 0.2}] $t_pdac_n [expr {$x_pdac + 0.2}] $y_g2
 
-# Filter capacitors
-# Both bottom plates are VSSA, reached by a via stack onto the VSSA rail
-# over NA; the top plates run out in metal4 to their connectors.
-puts "placing the filter capacitors"
+# Filter capacitor
+# The bottom plate is VSSA, reached by a via stack onto the VSSA rail over NA;
+# the top plate runs out in metal4 to VBL's connector.
+puts "placing the filter capacitor"
 set y_cap 22.0
 set x_cvbl 10.33
-set x_cpd 24.33
 set y_vss_na [expr {$y_na + 1.86}]
 device vbl_filter sky130_fd_pr__cap_mim_m3_1 $x_cvbl $y_cap 0 w 12 l 12
-device pdac_filter sky130_fd_pr__cap_mim_m3_1 $x_cpd $y_cap 0 w 10 l 10
-foreach x [list [expr {$x_cvbl + 5.76}] [expr {$x_cpd + 4.76}]] {
-    via2 $x $y_vss_na
-    via1 $x $y_vss_na
-}
+via2 [expr {$x_cvbl + 5.76}] $y_vss_na
+via1 [expr {$x_cvbl + 5.76}] $y_vss_na
 rect metal4 [expr {$x_vbl - 0.2}] [expr {$y_cap - 0.3}] [expr {$x_cvbl - 6.0}] [expr {$y_cap + 0.3}]
 via3 $x_vbl $y_cap
-rect metal4 [expr {$x_cpd - 5.4}] [expr {$y_cap + 4.0}] [expr {$x_cpd - 4.8}] 29.1
-rect metal4 [expr {$x_pdac - 0.2}] 28.5 [expr {$x_cpd - 4.8}] 29.1
-via3 $x_pdac 28.8
 
 # Supplies
 rect metal1 0.2 [expr {$y_nc - 2.1}] [expr {[lindex $nc_x 4] + 4.6}] [expr {$y_nc - 1.42}]
