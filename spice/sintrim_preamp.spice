@@ -72,6 +72,15 @@ XMPL IN KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 p
 * about 1 pF to VDDA, in accumulation like XCFG, so that a VDDA step leaves the mirror alone
 XCK KD VDDA KD KD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* hold KD through an overload
+* Once PRE is some 0.3 V above VBL the pair's common source turns XOD on, and XOX feeds
+* about Ikrum/2 into KD, which is what the pair then takes from it beyond the diode's share.
+XOD OVY KS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOL OVY IB_KRUM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOS1 OVA IB_KRUM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOS2 OVX IB_KRUM OVA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOX KD OVY OVX VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * start-up
 * Both gate filters start at VDDA with their PMOS off. SUZ pulls them down until the fold
 * source and the leakage mirror both conduct and charge SUY, which then holds SUZ at VSSA.
