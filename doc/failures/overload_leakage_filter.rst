@@ -26,4 +26,7 @@ Ikrum/2 from two IB_KRUM units in series into KD, which is what the pair takes
 from KD beyond the diode's share. During a 100 ke- hit KD then moved 4.0 mV
 instead of 10.1 mV, and PRE's deepest undershoot fell from 39 mV to 30 mV. What
 is left of the undershoot is the pair's own fast return, which a 16000 e-
-pulse shows as well.
+pulse shows as well. PRE was 0.80 mV low 5 us after OUT fell and 0.17 mV low
+after 7 us, and the 1500 e- hit was seen again 8 us after OUT fell, not yet
+after 7 us. Start-up took about 62 us instead of 55 us at each corner, because
+the clamp also holds KD while PRE is high during the supply ramp.
