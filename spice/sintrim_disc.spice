@@ -20,15 +20,17 @@ XMC1 A VSSA P1 P1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 XMC2 B VSSA P2 P2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first-stage loads, about 0.9 MOhm a side on 2 kOhm/sq poly; gain near 9.
-* Resistors match far better than diode loads of the same capacitance.
-XRA1 A RA1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRA2 RA1 RA2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRA3 RA2 RA3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRA4 RA3 VSSA VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRB1 B RB1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRB2 RB1 RB2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRB3 RB2 RB3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
-XRB4 RB3 VSSA VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+* Resistors match far better than diode loads of the same capacitance. Each segment
+* has its r0 end toward VSSA: the other way round, the model's voltage coefficient
+* overflows in the first Newton steps of the channel's operating point at ff_hot.
+XRA1 RA1 A VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRA2 RA2 RA1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRA3 RA3 RA2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRA4 VSSA RA3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRB1 RB1 B VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRB2 RB2 RB1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRB3 RB3 RB2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRB4 VSSA RB3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=30
 
 * second stage: PMOS pair at A, B into an NMOS mirror; Z rests low, near VSSA,
 * so the first inverter draws no crowbar current at rest.
