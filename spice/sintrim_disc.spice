@@ -24,19 +24,26 @@ XMP2 P2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24
 XMC1 A VSSA P1 P1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 B VSSA P2 P2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* first-stage loads, about 1.2 MOhm a side on 2 kOhm/sq poly, gain near 12.
+* first-stage loads, about 1 MOhm a side on 2 kOhm/sq poly, gain near 11.
 * Resistors match far better than diode loads of the same capacitance. Each
 * segment has its r0 end toward VSSA: the other way round, the model's voltage
 * coefficient overflows in the first Newton steps of the channel's operating
 * point at ff_hot.
-XRA1 RA1 A VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRA2 RA2 RA1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRA3 RA3 RA2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRA4 VSSA RA3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRB1 RB1 B VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRB2 RB2 RB1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRB3 RB3 RB2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
-XRB4 VSSA RB3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=42
+XRA1 RA1 A VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRA2 RA2 RA1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRA3 RA3 RA2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRA4 VSSA RA3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRB1 RB1 B VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRB2 RB2 RB1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRB3 RB3 RB2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+XRB4 VSSA RB3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
+
+* clamps: when INN is far above INP (VTH at its default while a bench measures
+* the gain) all the tail current flows into A; a PMOS from A with its gate on VSSA
+* holds A below the pair's drain, so that the pair device on PRE stays saturated and
+* PRE's load does not depend on the sample's mismatch
+XMK1 VSSA VSSA A A sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2 VSSA VSSA B B sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sinks take a third of each side's current out of the resistors, so that A and B
 * sit near 0.5 V and leave the second stage's tail its headroom at ss_cold
