@@ -24,8 +24,22 @@ set cinj_f = "$&cinj"
 let cinj_ff = cinj * 1e15
 echo "cinj_ff = $&cinj_ff"
 
-* measure the pulsed gain at 2000 e-
-let step = 0.9 - 2000 * 1.602176634e-19 / cinj
+* find VTH where OUT trips at rest, from a 1 mV/us falling ramp
+alter @vinj[pulse] = [ 0.9 0.9 100n 2n 2n 1 2 ]
+alter @vvth[pwl] = [ 0 $sweep_hi 2u $sweep_hi 47u $sweep_lo 1 $sweep_lo ]
+tran 50n 47u
+let half = $vdd_v / 2
+meas tran trip_time when v(out)=$&half rise=1 from=2u
+let vth_trip = $sweep_hi - (trip_time - 2u) * 1000
+set vth_trip_v = "$&vth_trip"
+echo "vth_trip_v = $vth_trip_v"
+
+* measure the pulsed gain at 2000 e-, VTH 8 mV above the trip
+* The discriminator's pair loads PRE less when it is switched hard, so the gain is
+* taken with the threshold near its setting, not at VTH's default.
+let vth_near = $vth_trip_v + 0.008
+alter @vvth[pwl] = [ 0 $&vth_near 1 $&vth_near ]
+let step = 0.9 - 2000 * 1.602176634e-19 / $cinj_f
 alter @vinj[pulse] = [ 0.9 $&step 100n 2n 2n 1 2 ]
 tran 0.5n 1.2u
 meas tran pre_base find v(xch.pre) at=99n
@@ -35,17 +49,8 @@ set gain_v_per_e = "$&gain"
 let gain_uv_per_e = gain * 1e6
 echo "gain_uv_per_e = $&gain_uv_per_e"
 
-* find VTH where OUT trips at rest, from a 1 mV/us falling ramp
-alter @vinj[pulse] = [ 0.9 0.9 100n 2n 2n 1 2 ]
-alter @vvth[pwl] = [ 0 $sweep_hi 2u $sweep_hi 47u $sweep_lo 1 $sweep_lo ]
-tran 50n 47u
-let half = $vdd_v / 2
-meas tran trip_time when v(out)=$&half rise=1 from=2u
-let vth_trip = $sweep_hi - (trip_time - 2u) * 1000
-echo "vth_trip_v = $&vth_trip"
-
 * put the threshold at 1000 e- above the DC trip
-let vth_set = vth_trip + 1000 * $gain_v_per_e
+let vth_set = $vth_trip_v + 1000 * $gain_v_per_e
 set vth_v = "$&vth_set"
 alter @vvth[pwl] = [ 0 $vth_v 1 $vth_v ]
 echo "vth_v = $vth_v"

@@ -44,16 +44,21 @@ proc Main {} {
     set dvdd [dict get $rest dvdd]
     set cinj [dict get $rest cinj]
     set_itrim session $nominalItrim
-    set gain [gain session $cinj]
     lassign [drops session $dvdd [list 0 $referenceCode 15]] first referenceDrop last
+    set_code session $referenceCode $dvdd
+    set trip [dc_trip session [expr {[dict get $rest pre] + $referenceDrop}] $vdd]
+
+    # take the gain with VTH 8 mV above the trip, near its setting
+    set_vth session [expr {$trip + 0.008}]
+    set gain [gain session $cinj]
+
+    # scale ITRIM; the trip moves with code 8's drop, because REF's trip level stays put
     set scale [expr {$stepElectrons / ([step_electrons [list $first $last] $gain] / 15)}]
     set itrim [expr {$nominalItrim * $scale}]
-    set referenceDrop [expr {$referenceDrop * $scale}]
+    set trip [expr {$trip + ($scale - 1) * $referenceDrop}]
     set_itrim session $itrim
-    set_code session $referenceCode $dvdd
 
     # find the DC threshold at which the pulsed one is 1000 e-, the DC target
-    set trip [dc_trip session [expr {[dict get $rest pre] + $referenceDrop}] $vdd]
     set vth [expr {$trip + $targetElectrons * $gain}]
     set_vth session $vth
     set pulsed [threshold session $cinj $vdd $targetElectrons $halfWidth $halvings]
@@ -73,10 +78,11 @@ proc Main {} {
     set_vth session $vth
     set rest [rest session]
     set cinj [dict get $rest cinj]
-    set gain [gain session $cinj]
     set codeDrops [drops session $dvdd]
     set_code session $referenceCode $dvdd
     set trip [dc_trip session [expr {[dict get $rest pre] + [lindex $codeDrops $referenceCode]}] $vdd]
+    set_vth session [expr {$trip + 0.008}]
+    set gain [gain session $cinj]
     set_vth session $vth
     set dcThresholds [dc_thresholds $vth $trip $referenceCode $codeDrops $gain]
 
