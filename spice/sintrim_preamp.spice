@@ -89,13 +89,4 @@ XCI IN INJ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 * CL is small because a larger load lowers the pulsed gain more than the noise
 XCL OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* wire loads and MIM bottom plates, estimated
-CWIN IN VSSA 2f
-CWOUT OUT VSSA 5f
-CWINJ INJ VSSA 1f
-CWFOLD FOLD VSSA 1f
-CWKD KD VSSA 1f
-* wells of XCFG and XCK to the substrate
-CWFGW FOLDG VSSA 40f
-CWKDW KD VSSA 15f
 .ends

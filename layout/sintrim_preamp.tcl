@@ -1,0 +1,555 @@
+# sintrim preamplifier layout
+
+set cell sintrim_preamp
+set gds_dir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "build/gds"}]
+set cell_dir $gds_dir/sintrim_preamp_cells
+puts "drawing $cell"
+file delete -force $cell_dir
+file mkdir $cell_dir
+load $cell -force
+units microns
+snap internal
+drc off
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Via1 centred on (x, y); the lower metal is stretched along dir (h or v)
+proc via1 {x y {dir h}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$dir eq "h"} {
+        rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# Read the rectangles of a generated cell, in microns of its own frame
+# Magic gives no list of a cell's paint, so the cell is saved and its file read.
+proc cell_rects {def} {
+    global cell_dir
+    if {![file exists $cell_dir/$def.mag]} {
+        cellname filepath $def $cell_dir
+        writeall force $def
+    }
+    set rects [dict create]
+    set layer ""
+    set file [open $cell_dir/$def.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $file
+    return $rects
+}
+
+proc extent {rects layers} {
+    set box {}
+    foreach layer $layers {
+        if {![dict exists $rects $layer]} { continue }
+        foreach r [dict get $rects $layer] {
+            if {$box eq {}} { set box $r; continue }
+            set box [list [expr {min([lindex $box 0], [lindex $r 0])}] [expr {min([lindex $box 1], [lindex $r 1])}] \
+                [expr {max([lindex $box 2], [lindex $r 2])}] [expr {max([lindex $box 3], [lindex $r 3])}]]
+        }
+    }
+    return $box
+}
+
+proc shift {r dx dy} {
+    return [list [expr {[lindex $r 0] + $dx}] [expr {[lindex $r 1] + $dy}] \
+        [expr {[lindex $r 2] + $dx}] [expr {[lindex $r 3] + $dy}]]
+}
+
+# Place a kit device with its lower left corner at (x, y) and return its
+# rectangles in the top cell's frame
+proc place {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    set bb [select bbox]
+    set dx [expr {round(200 * ($x - [lindex $bb 0])) / 200.0}]
+    set dy [expr {round(200 * ($y - [lindex $bb 1])) / 200.0}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    set bb [select bbox]
+    select clear
+    set rects [cell_rects [instance list celldef $name]]
+    set own [extent $rects [lsearch -all -inline -not [dict keys $rects] checkpaint]]
+    set ox [expr {[lindex $bb 0] - [lindex $own 0]}]
+    set oy [expr {[lindex $bb 1] - [lindex $own 1]}]
+    set placed [dict create bbox $bb]
+    dict for {layer list} $rects {
+        set moved {}
+        foreach r $list { lappend moved [shift $r $ox $oy] }
+        dict set placed $layer $moved
+    }
+    return $placed
+}
+
+# Terminal stubs: each is net, x, y of its via onto metal2, and side (1 up, -1 down)
+set stubs {}
+proc stub {row net x y side} {
+    global stubs
+    lappend stubs [list $row $net $x $y $side]
+}
+
+# Draw a MOS device of the row and tie its terminals to stubs
+# Strips alternate: even ones take net_even and run down, odd ones take
+# net_odd and run up. All gates join on a metal1 bar over the upper contacts
+# that leaves the guard ring on the right and runs up; the ring (contacts on
+# its lower side) runs down.
+proc mos {row name type x y net_even net_odd gate ring args} {
+    set geo [place $name sky130_fd_pr__$type $x $y {*}$args guard 1 viagb 100]
+    set diffc [expr {[string index $type 0] eq "n" ? "ndiffc" : "pdiffc"}]
+    set tapc [expr {[string index $type 0] eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
+    set ringbox [extent $geo $tapc]
+    set ring_bottom [expr {[lindex $ringbox 1] + 0.085}]
+    set ring_right [lindex $ringbox 2]
+
+    # sort the strips into columns; copies stacked by m share a column
+    set columns [dict create]
+    foreach r [dict get $geo $diffc] {
+        set xc [format %.3f [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]]
+        dict lappend columns $xc $r
+    }
+    set xs [lsort -real [dict keys $columns]]
+    set index 0
+    set ring_done 0
+    foreach xc $xs {
+        set strips [lsort -real -index 1 [dict get $columns $xc]]
+        if {$index % 2 == 0} {
+            set net $net_even
+            foreach r $strips {
+                via1 $xc [expr {[lindex $r 1] + 0.18}] v
+            }
+            set y_low [expr {[lindex [lindex $strips 0] 1] + 0.18}]
+            rect metal2 [expr {$xc - 0.13}] $ring_bottom [expr {$xc + 0.13}] \
+                [expr {[lindex [lindex $strips end] 1] + 0.18}]
+            if {$net eq $ring} {
+                via1 $xc $ring_bottom v
+                set ring_done 1
+            }
+            stub $row $net $xc $ring_bottom -1
+        } else {
+            set net $net_odd
+            foreach r $strips {
+                via1 $xc [expr {[lindex $r 3] - 0.18}] v
+            }
+            set top [lindex [dict get $geo bbox] 3]
+            rect metal2 [expr {$xc - 0.13}] [expr {[lindex [lindex $strips 0] 3] - 0.18}] \
+                [expr {$xc + 0.13}] $top
+            stub $row $net $xc $top 1
+        }
+        incr index
+    }
+
+    # gate bars over each copy's upper contacts, joined on the right outside the ring
+    set rows [dict create]
+    foreach r [dict get $geo polycont] {
+        dict lappend rows [format %.3f [lindex $r 1]] $r
+    }
+    set x_gate [expr {$ring_right + 0.5}]
+    set bars {}
+    set k 0
+    foreach yk [lsort -real [dict keys $rows]] {
+        if {[incr k] % 2 == 1} { continue }
+        set row_pads [lsort -real -index 0 [dict get $rows $yk]]
+        set x1 [expr {[lindex [lindex $row_pads 0] 0] - 0.06}]
+        set y1 [expr {[lindex [lindex $row_pads 0] 1] - 0.03}]
+        set y2 [expr {[lindex [lindex $row_pads 0] 3] + 0.03}]
+        rect metal1 $x1 $y1 [expr {$x_gate + 0.13}] $y2
+        lappend bars [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # widen the unused lower contacts to the minimum metal1 area
+    set k 0
+    foreach yk [lsort -real [dict keys $rows]] {
+        if {[incr k] % 2 == 0} { continue }
+        set row_pads [lsort -real -index 0 [dict get $rows $yk]]
+        set x1 [expr {[lindex [lindex $row_pads 0] 0] - 0.06}]
+        set x2 [expr {max([lindex [lindex $row_pads end] 2] + 0.06, $x1 + 0.4)}]
+        set y1 [expr {[lindex [lindex $row_pads 0] 1] - 0.03}]
+        set y2 [expr {[lindex [lindex $row_pads 0] 3] + 0.03}]
+        rect metal1 $x1 $y1 $x2 $y2
+    }
+    set y_gate [lindex $bars end]
+    rect metal1 [expr {$x_gate - 0.13}] [lindex $bars 0] [expr {$x_gate + 0.13}] $y_gate
+    via1 $x_gate $y_gate v
+    set top [lindex [dict get $geo bbox] 3]
+    rect metal2 [expr {$x_gate - 0.13}] $y_gate [expr {$x_gate + 0.13}] $top
+    stub $row $gate $x_gate $top 1
+
+    if {!$ring_done} {
+        # below an odd strip the column is free, since that strip runs up
+        set x_ring [lindex $xs end-[expr {[llength $xs] % 2}]]
+        via1 $x_ring $ring_bottom h
+        stub $row $ring $x_ring $ring_bottom -1
+    }
+    return [expr {$x_gate + 0.3}]
+}
+
+# Draw a poly resistor of series bodies; both free ends run down
+proc resistor {row name x y net_a net_b ring args} {
+    set geo [place $name sky130_fd_pr__res_high_po_0p35 $x $y {*}$args guard 1 viagb 100]
+    set ringbox [extent $geo psubdiffcont]
+    set ring_bottom [expr {[lindex $ringbox 1] + 0.085}]
+    set ends [dict create]
+    foreach r [dict get $geo xpolycontact] {
+        dict lappend ends [format %.3f [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]] $r
+    }
+    set xs [lsort -real [dict keys $ends]]
+    set count [llength $xs]
+
+    # link the bodies alternately at the top and the bottom
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set a [lsort -real -index 1 [dict get $ends [lindex $xs $k]]]
+        set b [lsort -real -index 1 [dict get $ends [lindex $xs [expr {$k + 1}]]]]
+        if {$k % 2 == 0} {
+            set y2 [expr {[lindex [lindex $a 1] 3] - 0.05}]
+            rect metal1 [expr {[lindex $xs $k] - 0.125}] [expr {$y2 - 0.5}] [expr {[lindex $xs $k+1] + 0.125}] $y2
+        } else {
+            set y1 [expr {[lindex [lindex $a 0] 1] + 0.05}]
+            rect metal1 [expr {[lindex $xs $k] - 0.125}] $y1 [expr {[lindex $xs $k+1] + 0.125}] [expr {$y1 + 0.5}]
+        }
+    }
+
+    # free ends: the first body's lower end, and the last body's
+    foreach xc [list [lindex $xs 0] [lindex $xs end]] net [list $net_a $net_b] {
+        set low [lindex [lsort -real -index 1 [dict get $ends $xc]] 0]
+        set y_via [expr {[lindex $low 1] + 0.3}]
+        via1 $xc $y_via v
+        rect metal2 [expr {$xc - 0.13}] $ring_bottom [expr {$xc + 0.13}] $y_via
+        stub $row $net $xc $ring_bottom -1
+    }
+    set x_ring [expr {([lindex $xs 1] + [lindex $xs 2]) / 2.0}]
+    via1 $x_ring $ring_bottom h
+    stub $row $ring $x_ring $ring_bottom -1
+    return [lindex [dict get $geo bbox] 2]
+}
+
+# Draw a MIM capacitor; both plates come down to stubs below it
+# The bottom plate leaves on a metal3 tab at its right, the top plate on a
+# metal4 tab at its left, dropped to metal2 below the plate.
+proc mim {row name x y top bottom args} {
+    set geo [place $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$y + 1.9}] {*}$args]
+    set plate [extent $geo metal3]
+    set cap [extent $geo mimcap]
+    set y_stub [expr {[lindex $cap 1] - 1.75}]
+    set x_bottom [expr {[lindex $plate 2] - 0.3}]
+    rect metal3 [expr {$x_bottom - 0.3}] [expr {$y_stub - 0.25}] [expr {$x_bottom + 0.3}] [lindex $plate 1]
+    via2 $x_bottom $y_stub
+    stub $row $bottom $x_bottom $y_stub -1
+
+    # the top plate's landing keeps 1.34 um of metal3 clearance from the MIM
+    set contact [extent $geo mimcapcontact]
+    set x_top [expr {[lindex $contact 0] + 0.4}]
+    rect metal4 [expr {$x_top - 0.165}] $y_stub [expr {$x_top + 0.165}] [expr {[lindex $contact 1] + 0.2}]
+    rect metal3 [expr {$x_top - 0.3}] [expr {$y_stub - 0.25}] [expr {$x_top + 0.3}] [expr {$y_stub + 0.2}]
+    via3 $x_top $y_stub
+    via2 $x_top $y_stub
+    stub $row $top $x_top $y_stub -1
+    return [lindex [dict get $geo bbox] 2]
+}
+
+# Floorplan
+# Rows of devices, bottom to top, left to right; a channel of metal3 tracks
+# lies below each row and one above the last. Each entry gives the nets that
+# run down and up: even strips, odd strips, gate and guard ring.
+set nmos sky130_fd_pr__nfet_01v8
+set rows {
+    {
+        {mos xm5 nfet_01v8 VSSA OUT CASG VSSA {w 0.5 l 8 nf 3 m 2}}
+        {mos xm5d nfet_01v8 VSSA IB_CAS IB_CAS VSSA {w 0.5 l 8 nf 1}}
+        {mos xsun nfet_01v8 VSSA SUZ SUY VSSA {w 0.42 l 1 nf 1}}
+    }
+    {
+        {mos xm6b nfet_01v8 VSSA CASN IB_CAS VSSA {w 0.5 l 8 nf 1}}
+        {mos xm6a nfet_01v8 CASN VCASP IB_CAS VSSA {w 0.5 l 8 nf 1}}
+        {mos xmkn nfet_01v8 VSSA KRUM KRUM VSSA {w 1 l 8 nf 1}}
+        {mos xmkt nfet_01v8 VSSA KS KRUM VSSA {w 1 l 8 nf 1}}
+    }
+    {
+        {mos xrf1 nfet_01v8 IB_IN RF1 VDDA VSSA {w 1 l 20 nf 1}}
+        {mos xrf2 nfet_01v8 RF2 RF1 VDDA VSSA {w 1 l 20 nf 1}}
+    }
+    {
+        {mos xrf3 nfet_01v8 RF2 RF3 VDDA VSSA {w 1 l 20 nf 1}}
+        {mos xrf4 nfet_01v8 RF4 RF3 VDDA VSSA {w 1 l 20 nf 1}}
+    }
+    {
+        {mos xrf5 nfet_01v8 RF4 FOLDG VDDA VSSA {w 1 l 20 nf 1}}
+        {mos xm7a pfet_01v8 VDDA CASB VCASP VDDA {w 0.42 l 20 nf 1}}
+    }
+    {
+        {mos xm7b pfet_01v8 CASB VCASP VCASP VDDA {w 0.42 l 20 nf 1}}
+        {mos xmkd pfet_01v8 VDDA IB_KRUM IB_KRUM VDDA {w 1 l 8 nf 1}}
+        {mos xmkm pfet_01v8 VDDA KRUM IB_KRUM VDDA {w 1 l 8 nf 1}}
+    }
+    {
+        {mos xccg nfet_01v8 VSSA VSSA CASG VSSA {w 12 l 20 nf 1}}
+        {mos xckr nfet_01v8 VSSA VSSA KRUM VSSA {w 10 l 6 nf 1}}
+        {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 8 l 8 nf 1}}
+    }
+    {
+        {resistor xrc IB_CAS CASG VSSA {w 0.35 l 14.425 nx 24}}
+        {mos xcfg pfet_01v8 FOLDG FOLDG VDDA FOLDG {w 18 l 20 nf 1}}
+    }
+    {
+        {mos xmpd_a pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
+        {mos xmpl_a pfet_01v8 VDDA IN KD VDDA {w 3 l 16 nf 1}}
+        {mos xsu1 pfet_01v8 VDDA SUA FOLDG VDDA {w 0.42 l 1 nf 1}}
+        {mos xsu2 pfet_01v8 SUA SUY KD VDDA {w 0.42 l 1 nf 1}}
+    }
+    {
+        {mos xmpl_b pfet_01v8 VDDA IN KD VDDA {w 3 l 16 nf 1}}
+        {mos xmpd_b pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
+        {mos xsup pfet_01v8 VDDA SUZ SUY VDDA {w 0.42 l 1 nf 1}}
+        {mos xsuk nfet_01v8 VSSA KD SUZ VSSA {w 0.42 l 1 nf 1}}
+    }
+    {
+        {mos xkdum_l nfet_01v8 VSSA VSSA VSSA VSSA {w 4 l 1 nf 2}}
+        {mos xmka_l nfet_01v8 KS IN VBL VSSA {w 4 l 1 nf 2}}
+        {mos xmkb_l nfet_01v8 KS KD OUT VSSA {w 4 l 1 nf 2}}
+        {mos xmkb_r nfet_01v8 KS KD OUT VSSA {w 4 l 1 nf 2}}
+        {mos xmka_r nfet_01v8 KS IN VBL VSSA {w 4 l 1 nf 2}}
+        {mos xkdum_r nfet_01v8 VSSA VSSA VSSA VSSA {w 4 l 1 nf 2}}
+    }
+    {
+        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 6}}
+        {mos xm2d pfet_01v8 VDDA IB_IN IB_IN VDDA {w 1 l 8 nf 1}}
+        {mos xm1 nfet_01v8 VSSA FOLD AMPIN VSSA {w 5 l 0.3 nf 4}}
+        {mos xm3 pfet_01v8 OUT FOLD VCASP VDDA {w 4 l 0.15 nf 1}}
+    }
+    {
+        {mim xcf IN OUT {w 3 l 3}}
+        {mim xci IN INJ {w 2.1 l 2.1}}
+        {mim xcl OUT VSSA {w 2 l 2}}
+        {mim xsuc SUY VSSA {w 4 l 4}}
+        {mos xck pfet_01v8 KD KD VDDA KD {w 12 l 10 nf 1}}
+        {mos xsuf nfet_01v8 VSSA FOLDG SUZ VSSA {w 0.42 l 1 nf 1}}
+    }
+}
+set ports {IN AMPIN INJ OUT VBL IB_IN IB_CAS IB_KRUM VDDA VSSA}
+set gap 1.3
+set x_left 0.2
+set track_pitch 0.7
+set spine_pitch 0.8
+
+# Nets that each channel carries, from the floorplan
+proc entry_nets {entry side} {
+    set kind [lindex $entry 0]
+    switch $kind {
+        mos {
+            lassign [lrange $entry 3 6] even odd gate ring
+            return [expr {$side < 0 ? [list $even $ring] : [list $odd $gate]}]
+        }
+        resistor {
+            return [expr {$side < 0 ? [lrange $entry 2 4] : {}}]
+        }
+        mim {
+            return [expr {$side < 0 ? [lrange $entry 2 3] : {}}]
+        }
+    }
+}
+set row_count [llength $rows]
+set terminals [dict create]
+for {set c 0} {$c <= $row_count} {incr c} {
+    set nets {}
+    if {$c > 0} {
+        foreach entry [lindex $rows $c-1] { lappend nets {*}[entry_nets $entry 1] }
+    }
+    if {$c < $row_count} {
+        foreach entry [lindex $rows $c] { lappend nets {*}[entry_nets $entry -1] }
+    }
+    foreach net $nets { dict incr terminals $net }
+    dict set channel_nets $c [lsort -unique $nets]
+}
+
+# A net is routed if it has two stubs or is a port; single-stub inner
+# nodes such as the middle strip of a shared diffusion are left alone.
+proc routed {net} {
+    global terminals ports
+    return [expr {[dict get $terminals $net] > 1 || $net in $ports}]
+}
+
+# Place the rows
+set y 0.0
+set channel_y [dict create]
+for {set r 0} {$r < $row_count} {incr r} {
+    set count 0
+    foreach net [dict get $channel_nets $r] { if {[routed $net]} { incr count } }
+    set height [expr {max($count, 1) * $track_pitch + 0.8}]
+    dict set channel_y $r [list $y [expr {$y + $height}]]
+    set y [expr {$y + $height}]
+    puts "placing row $r"
+    set x $x_left
+    set top $y
+    foreach entry [lindex $rows $r] {
+        set kind [lindex $entry 0]
+        set name [lindex $entry 1]
+        switch $kind {
+            mos {
+                lassign $entry kind name type even odd gate ring params
+                set right [mos $r $name $type $x $y $even $odd $gate $ring {*}$params]
+            }
+            resistor {
+                lassign $entry kind name a b ring params
+                set right [resistor $r $name $x $y $a $b $ring {*}$params]
+            }
+            mim {
+                lassign $entry kind name top_net bottom_net params
+                set right [mim $r $name $x $y $top_net $bottom_net {*}$params]
+            }
+        }
+        select cell $name
+        set bb [select bbox]
+        select clear
+        set top [expr {max($top, [lindex $bb 3])}]
+        set x [expr {max($right, [lindex $bb 2]) + $gap}]
+    }
+    puts [format "  row %d: %.2f um wide" $r $x]
+    set y $top
+}
+set count 0
+foreach net [dict get $channel_nets $row_count] { if {[routed $net]} { incr count } }
+set height [expr {max($count, 1) * $track_pitch + 0.8}]
+dict set channel_y $row_count [list $y [expr {$y + $height}]]
+
+# Spines in metal4 join a net's tracks across channels and carry the ports
+select top cell
+set x_right [lindex [select bbox] 2]
+set spined {}
+dict for {net n} $terminals {
+    if {![routed $net]} { continue }
+    set seen 0
+    dict for {c nets} $channel_nets { if {$net in $nets} { incr seen } }
+    if {$seen > 1 || $net in $ports} { lappend spined $net }
+}
+set spine_x [dict create]
+set k 0
+foreach net [lsort $spined] {
+    dict set spine_x $net [expr {$x_right - 0.4 - $spine_pitch * $k}]
+    incr k
+}
+
+# Route each channel
+puts "routing [llength $stubs] stubs"
+set spine_y [dict create]
+set conflicts 0
+for {set c 0} {$c <= $row_count} {incr c} {
+    lassign [dict get $channel_y $c] y_low y_high
+    set mine {}
+    foreach s $stubs {
+        lassign $s row net x y0 side
+        if {![routed $net]} { continue }
+        if {($side > 0 && $row == $c - 1) || ($side < 0 && $row == $c)} { lappend mine $s }
+    }
+
+    # order the tracks so that stubs from above take the upper ones
+    set score [dict create]
+    foreach s $mine {
+        lassign $s row net x y0 side
+        dict incr score $net [expr {-$side}]
+    }
+    set order [lsort -command {apply {{a b} {
+        upvar 1 score score
+        return [expr {[dict get $score $a] - [dict get $score $b]}]
+    }}} [dict keys $score]]
+    set track [dict create]
+    set k 0
+    foreach net $order {
+        dict set track $net [expr {$y_low + 0.55 + $track_pitch * $k}]
+        if {[info exists ::env(PREAMP_DEBUG)]} { puts "  channel $c track $net at [dict get $track $net]" }
+        incr k
+    }
+
+    set spans [dict create]
+    set drawn {}
+    foreach s $mine {
+        lassign $s row net x y0 side
+        set yt [dict get $track $net]
+        rect metal2 [expr {$x - 0.13}] [expr {min($y0, $yt)}] [expr {$x + 0.13}] [expr {max($y0, $yt)}]
+        via2 $x $yt
+        foreach d $drawn {
+            lassign $d n2 x2 ya yb
+            if {$n2 ne $net && abs($x2 - $x) < 0.42 && min($yb, max($y0, $yt)) > max($ya, min($y0, $yt)) - 0.2} {
+                puts "  conflict in channel $c: $net and $n2 at x $x"
+                incr conflicts
+            }
+        }
+        lappend drawn [list $net $x [expr {min($y0, $yt)}] [expr {max($y0, $yt)}]]
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        if {[dict exists $spine_x $net]} {
+            lappend xs [dict get $spine_x $net]
+            via3 [dict get $spine_x $net] [dict get $track $net]
+            dict lappend spine_y $net [dict get $track $net]
+        }
+        set yt [dict get $track $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 0.9)}]
+        rect metal3 $x1 [expr {$yt - 0.165}] $x2 [expr {$yt + 0.165}]
+    }
+}
+puts "stub conflicts: $conflicts"
+
+dict for {net ys} $spine_y {
+    set xs [dict get $spine_x $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+    if {$net in $ports} {
+        pin $net metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] [expr {max($y2, $y1 + 1.0)}]
+    } else {
+        rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+    }
+}
+
+# Write, then check
+# The GDS is written before the DRC run, because Magic's DRC loads its own
+# CIF style and a later write would lose the resistor implant (86/20).
+select top cell
+set bbox [select bbox]
+puts [format "size %.2f x %.2f um" [expr {[lindex $bbox 2] - [lindex $bbox 0]}] [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
+gds write $gds_dir/$cell.gds
+puts "wrote $gds_dir/$cell.gds"
+drc style drc(full)
+drc euclidean on
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "magic drc: $errors errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 3]"
+    }
+}
+quit -noprompt
