@@ -5,8 +5,8 @@ Each block of the channel is drawn by one Magic Tcl script under
 ``layout/``. The script places the PDK's own generated devices
 (``magic::gencell sky130::...``), each with its own guard ring, and wires
 them with metal that it draws itself. Every port is labelled on metal in the
-top cell. The trim DAC and the bias block are drawn. The preamplifier and
-the discriminator are still schematics, and the assembly of the four blocks
+top cell. The trim DAC, the bias block and the preamplifier are drawn. The
+discriminator is still a schematic, and the assembly of the four blocks
 into the 50 um pitch is not built yet.
 
 Building and checking
@@ -62,8 +62,13 @@ Blocks
      - 40.80
      - 57
      - ``signoff/sintrim_bias.toml``
+   * - ``sintrim_preamp``
+     - 48.91
+     - 163.57
+     - 44
+     - ``signoff/sintrim_preamp.toml``
 
-Both fit within the 50 um channel pitch. The sizes are those of the GDS
+All three fit within the 50 um channel pitch. The sizes are those of the GDS
 bounding box.
 
 Trim DAC
@@ -162,6 +167,60 @@ step. The
 gate lines cross between rows on metal3 connectors at the left and right
 edges.
 
+Preamplifier
+------------
+
+.. figure:: sintrim_preamp.png
+
+   ``$PYTHON_EXE layout/png.py build/gds/sintrim_preamp.gds doc/sintrim_preamp.png``
+
+The preamplifier is placed and wired by the script itself. Its floorplan is
+a list of rows, bottom to top, and each entry names a device, its size and
+the nets of its even strips, odd strips, gate and guard ring. Sizes are
+changed in that list. Even strips and the guard ring run down in metal2 to
+the routing channel below the row, odd strips and the gate run up to the
+channel above. Each channel holds one metal3 track a net, and nets that
+reach more than one channel, and every port, are joined by a metal4 spine at
+the right of the block. The script finds each generated device's contacts
+by saving the generated cell and reading its rectangles, so that it holds no
+offsets of the PDK's generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices, left to right
+   * - 0
+     - XM5 (three fingers, two copies), XM5D, XSUN
+   * - 1
+     - XM6B, XM6A, XMKN, XMKT
+   * - 2 to 4
+     - XRF1 to XRF5, XM7A
+   * - 5
+     - XM7B, XMKD, XMKM
+   * - 6
+     - XCCG, XCKR, XCCP
+   * - 7
+     - XRC1 to XRC6 as 24 poly bodies in series, XCFG
+   * - 8, 9
+     - leakage mirror units PD, PL over PL, PD; XSU1, XSU2, XSUP, XSUK
+   * - 10
+     - dummy, XMKA, XMKB, XMKB, XMKA, dummy
+   * - 11
+     - XM2 (three fingers, six copies), XM2D, XM1, XM3
+   * - 12
+     - XCF, XCI, XCL, XSUC, XCK, XSUF
+
+The Krummenacher pair is drawn as four units of two fingers (W 4 um) in the
+order A B B A between two dummies with every terminal on VSSA. The leakage
+mirror is four units of W 3 um, cross-coupled over two rows. XCFG and XCK
+each sit in their own n-well, whose tap ring is their source and drain net.
+FOLD is drawn on one track in the channel between the fold source row and
+the MIM row, where XM1, XM2 and XM3 all land. Every MIM keeps 1.34 um of
+metal3 clearance, so its plates land on metal2 stubs below it. LVS merges
+the parallel fingers and units, and the series poly bodies, to the
+schematic's 44 devices.
+
 Ports
 -----
 
@@ -192,6 +251,9 @@ Ports
    * - ``sintrim_bias``
      - VDDA, VSSA
      - metal1
+   * - ``sintrim_preamp``
+     - every port
+     - metal4, on its spine at the right
 
 Results
 -------
