@@ -113,25 +113,33 @@ proc place {name type x y args} {
     return $placed
 }
 
-# Terminal stubs: each is net, x, y of its via onto metal2, and side (1 up, -1 down)
+# Terminal stubs: row, net, and x, y of the stub's end on metal2
 set stubs {}
-proc stub {row net x y side} {
+proc stub {row net x y} {
     global stubs
-    lappend stubs [list $row $net $x $y $side]
+    lappend stubs [list $row $net $x $y]
 }
 
-# Draw a MOS device of the row and tie its terminals to stubs
-# Strips alternate: even ones take net_even and run down, odd ones take
-# net_odd and run up. All gates join on a metal1 bar over the upper contacts
-# that leaves the guard ring on the right and runs up; the ring (contacts on
-# its lower side) runs down.
-proc mos {row name type x y net_even net_odd gate ring args} {
-    set geo [place $name sky130_fd_pr__$type $x $y {*}$args guard 1 viagb 100]
+# Pick the side of a box that a row faces: its top for face 1, else its bottom
+proc face_y {box face} {
+    return [expr {$face > 0 ? [lindex $box 3] : [lindex $box 1]}]
+}
+
+# Draw a MOS device and bring every terminal out towards its channel
+# Each strip runs straight out in metal2, so that even strips take net_even
+# and odd strips net_odd. The gates join on a metal1 bar over each copy's
+# contacts on the facing side, which leaves the guard ring on the right. The
+# ring has contacts on the facing side only and is tapped on the left.
+proc mos {row face name type x y net_even net_odd gate ring args} {
+    set side [expr {$face > 0 ? "viagt" : "viagb"}]
+    set geo [place $name sky130_fd_pr__$type $x $y {*}$args guard 1 $side 100]
     set diffc [expr {[string index $type 0] eq "n" ? "ndiffc" : "pdiffc"}]
     set tapc [expr {[string index $type 0] eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
     set ringbox [extent $geo $tapc]
-    set ring_bottom [expr {[lindex $ringbox 1] + 0.085}]
+    set ring_y [expr {[face_y $ringbox $face] - $face * 0.085}]
+    set ring_left [lindex $ringbox 0]
     set ring_right [lindex $ringbox 2]
+    set y_out [face_y [dict get $geo bbox] $face]
 
     # sort the strips into columns; copies stacked by m share a column
     set columns [dict create]
@@ -140,37 +148,31 @@ proc mos {row name type x y net_even net_odd gate ring args} {
         dict lappend columns $xc $r
     }
     set xs [lsort -real [dict keys $columns]]
+    set stagger [expr {[llength $xs] > 1 && [lindex $xs 1] - [lindex $xs 0] < 0.55}]
     set index 0
     set ring_done 0
     foreach xc $xs {
-        set strips [lsort -real -index 1 [dict get $columns $xc]]
-        if {$index % 2 == 0} {
-            set net $net_even
-            foreach r $strips {
-                via1 $xc [expr {[lindex $r 1] + 0.18}] v
-            }
-            set y_low [expr {[lindex [lindex $strips 0] 1] + 0.18}]
-            rect metal2 [expr {$xc - 0.13}] $ring_bottom [expr {$xc + 0.13}] \
-                [expr {[lindex [lindex $strips end] 1] + 0.18}]
-            if {$net eq $ring} {
-                via1 $xc $ring_bottom v
-                set ring_done 1
-            }
-            stub $row $net $xc $ring_bottom -1
-        } else {
-            set net $net_odd
-            foreach r $strips {
-                via1 $xc [expr {[lindex $r 3] - 0.18}] v
-            }
-            set top [lindex [dict get $geo bbox] 3]
-            rect metal2 [expr {$xc - 0.13}] [expr {[lindex [lindex $strips 0] 3] - 0.18}] \
-                [expr {$xc + 0.13}] $top
-            stub $row $net $xc $top 1
+        set net [expr {$index % 2 == 0 ? $net_even : $net_odd}]
+        set ends {}
+        # strips closer than the via pads allow take their vias in turn further in
+        set inset [expr {$stagger && $index % 2 == 1 ? 0.68 : 0.18}]
+        foreach r [dict get $columns $xc] {
+            set y_via [expr {[face_y $r $face] - $face * $inset}]
+            via1 $xc $y_via [expr {$stagger ? "h" : "v"}]
+            lappend ends $y_via
         }
+        set y_far [expr {$face > 0 ? [tcl::mathfunc::min {*}$ends] : [tcl::mathfunc::max {*}$ends]}]
+        rect metal2 [expr {$xc - 0.13}] $y_far [expr {$xc + 0.13}] $y_out
+        if {$net eq $ring} {
+            via1 $xc $ring_y v
+            set ring_done 1
+        }
+        stub $row $net $xc $y_out
         incr index
     }
 
-    # gate bars over each copy's upper contacts, joined on the right outside the ring
+    # gate bars over each copy's contacts on the facing side; the others are
+    # widened to the minimum metal1 area
     set rows [dict create]
     foreach r [dict get $geo polycont] {
         dict lappend rows [format %.3f [lindex $r 1]] $r
@@ -179,85 +181,81 @@ proc mos {row name type x y net_even net_odd gate ring args} {
     set bars {}
     set k 0
     foreach yk [lsort -real [dict keys $rows]] {
-        if {[incr k] % 2 == 1} { continue }
         set row_pads [lsort -real -index 0 [dict get $rows $yk]]
         set x1 [expr {[lindex [lindex $row_pads 0] 0] - 0.06}]
         set y1 [expr {[lindex [lindex $row_pads 0] 1] - 0.03}]
         set y2 [expr {[lindex [lindex $row_pads 0] 3] + 0.03}]
-        rect metal1 $x1 $y1 [expr {$x_gate + 0.13}] $y2
-        lappend bars [expr {($y1 + $y2) / 2.0}]
+        set upper [expr {[incr k] % 2 == 0}]
+        if {$upper == ($face > 0)} {
+            rect metal1 $x1 $y1 [expr {$x_gate + 0.13}] $y2
+            lappend bars [expr {($y1 + $y2) / 2.0}]
+        } else {
+            set x2 [expr {max([lindex [lindex $row_pads end] 2] + 0.06, $x1 + 0.4)}]
+            rect metal1 $x1 $y1 $x2 $y2
+        }
     }
-
-    # widen the unused lower contacts to the minimum metal1 area
-    set k 0
-    foreach yk [lsort -real [dict keys $rows]] {
-        if {[incr k] % 2 == 0} { continue }
-        set row_pads [lsort -real -index 0 [dict get $rows $yk]]
-        set x1 [expr {[lindex [lindex $row_pads 0] 0] - 0.06}]
-        set x2 [expr {max([lindex [lindex $row_pads end] 2] + 0.06, $x1 + 0.4)}]
-        set y1 [expr {[lindex [lindex $row_pads 0] 1] - 0.03}]
-        set y2 [expr {[lindex [lindex $row_pads 0] 3] + 0.03}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-    set y_gate [lindex $bars end]
-    rect metal1 [expr {$x_gate - 0.13}] [lindex $bars 0] [expr {$x_gate + 0.13}] $y_gate
+    set y_gate [expr {$face > 0 ? [lindex $bars end] : [lindex $bars 0]}]
+    rect metal1 [expr {$x_gate - 0.13}] [lindex $bars 0] [expr {$x_gate + 0.13}] [lindex $bars end]
     via1 $x_gate $y_gate v
-    set top [lindex [dict get $geo bbox] 3]
-    rect metal2 [expr {$x_gate - 0.13}] $y_gate [expr {$x_gate + 0.13}] $top
-    stub $row $gate $x_gate $top 1
+    rect metal2 [expr {$x_gate - 0.13}] $y_gate [expr {$x_gate + 0.13}] $y_out
+    stub $row $gate $x_gate $y_out
 
+    # tap the ring outside its left side
     if {!$ring_done} {
-        # below an odd strip the column is free, since that strip runs up
-        set x_ring [lindex $xs end-[expr {[llength $xs] % 2}]]
-        via1 $x_ring $ring_bottom h
-        stub $row $ring $x_ring $ring_bottom -1
+        set x_ring [expr {$ring_left - 0.45}]
+        rect metal1 [expr {$x_ring - 0.18}] [expr {$ring_y - 0.115}] [expr {$ring_left + 0.3}] [expr {$ring_y + 0.115}]
+        via1 $x_ring $ring_y h
+        rect metal2 [expr {$x_ring - 0.13}] $ring_y [expr {$x_ring + 0.13}] $y_out
+        stub $row $ring $x_ring $y_out
     }
     return [expr {$x_gate + 0.3}]
 }
 
-# Draw a poly resistor of series bodies; both free ends run down
-proc resistor {row name x y net_a net_b ring args} {
-    set geo [place $name sky130_fd_pr__res_high_po_0p35 $x $y {*}$args guard 1 viagb 100]
+# Draw a poly resistor of series bodies; both free ends face the channel
+proc resistor {row face name x y net_a net_b ring args} {
+    set side [expr {$face > 0 ? "viagt" : "viagb"}]
+    set geo [place $name sky130_fd_pr__res_high_po_0p35 $x $y {*}$args guard 1 $side 100]
     set ringbox [extent $geo psubdiffcont]
-    set ring_bottom [expr {[lindex $ringbox 1] + 0.085}]
+    set ring_y [expr {[face_y $ringbox $face] - $face * 0.085}]
+    set y_out [face_y [dict get $geo bbox] $face]
     set ends [dict create]
     foreach r [dict get $geo xpolycontact] {
         dict lappend ends [format %.3f [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]] $r
     }
     set xs [lsort -real [dict keys $ends]]
-    set count [llength $xs]
 
-    # link the bodies alternately at the top and the bottom
-    for {set k 0} {$k < $count - 1} {incr k} {
-        set a [lsort -real -index 1 [dict get $ends [lindex $xs $k]]]
-        set b [lsort -real -index 1 [dict get $ends [lindex $xs [expr {$k + 1}]]]]
-        if {$k % 2 == 0} {
-            set y2 [expr {[lindex [lindex $a 1] 3] - 0.05}]
+    # link the bodies alternately, starting on the far side
+    for {set k 0} {$k < [llength $xs] - 1} {incr k} {
+        set pads [lsort -real -index 1 [dict get $ends [lindex $xs $k]]]
+        set near [expr {($k % 2 == 1) == ($face > 0)}]
+        if {$near} {
+            set y2 [expr {[lindex [lindex $pads 1] 3] - 0.05}]
             rect metal1 [expr {[lindex $xs $k] - 0.125}] [expr {$y2 - 0.5}] [expr {[lindex $xs $k+1] + 0.125}] $y2
         } else {
-            set y1 [expr {[lindex [lindex $a 0] 1] + 0.05}]
+            set y1 [expr {[lindex [lindex $pads 0] 1] + 0.05}]
             rect metal1 [expr {[lindex $xs $k] - 0.125}] $y1 [expr {[lindex $xs $k+1] + 0.125}] [expr {$y1 + 0.5}]
         }
     }
 
-    # free ends: the first body's lower end, and the last body's
+    # free ends of the first and last bodies
     foreach xc [list [lindex $xs 0] [lindex $xs end]] net [list $net_a $net_b] {
-        set low [lindex [lsort -real -index 1 [dict get $ends $xc]] 0]
-        set y_via [expr {[lindex $low 1] + 0.3}]
+        set pad [face_y [lindex [lsort -real -index 1 [dict get $ends $xc]] [expr {$face > 0 ? 1 : 0}]] $face]
+        set y_via [expr {$pad - $face * 0.3}]
         via1 $xc $y_via v
-        rect metal2 [expr {$xc - 0.13}] $ring_bottom [expr {$xc + 0.13}] $y_via
-        stub $row $net $xc $ring_bottom -1
+        rect metal2 [expr {$xc - 0.13}] $y_via [expr {$xc + 0.13}] $y_out
+        stub $row $net $xc $y_out
     }
     set x_ring [expr {([lindex $xs 1] + [lindex $xs 2]) / 2.0}]
-    via1 $x_ring $ring_bottom h
-    stub $row $ring $x_ring $ring_bottom -1
+    via1 $x_ring $ring_y h
+    rect metal2 [expr {$x_ring - 0.13}] $ring_y [expr {$x_ring + 0.13}] $y_out
+    stub $row $ring $x_ring $y_out
     return [lindex [dict get $geo bbox] 2]
 }
 
 # Draw a MIM capacitor; both plates come down to stubs below it
 # The bottom plate leaves on a metal3 tab at its right, the top plate on a
 # metal4 tab at its left, dropped to metal2 below the plate.
-proc mim {row name x y top bottom args} {
+proc mim {row face name x y top bottom args} {
     set geo [place $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$y + 1.9}] {*}$args]
     set plate [extent $geo metal3]
     set cap [extent $geo mimcap]
@@ -265,7 +263,7 @@ proc mim {row name x y top bottom args} {
     set x_bottom [expr {[lindex $plate 2] - 0.3}]
     rect metal3 [expr {$x_bottom - 0.3}] [expr {$y_stub - 0.25}] [expr {$x_bottom + 0.3}] [lindex $plate 1]
     via2 $x_bottom $y_stub
-    stub $row $bottom $x_bottom $y_stub -1
+    stub $row $bottom $x_bottom $y_stub
 
     # the top plate's landing keeps 1.34 um of metal3 clearance from the MIM
     set contact [extent $geo mimcapcontact]
@@ -274,122 +272,144 @@ proc mim {row name x y top bottom args} {
     rect metal3 [expr {$x_top - 0.3}] [expr {$y_stub - 0.25}] [expr {$x_top + 0.3}] [expr {$y_stub + 0.2}]
     via3 $x_top $y_stub
     via2 $x_top $y_stub
-    stub $row $top $x_top $y_stub -1
+    stub $row $top $x_top $y_stub
     return [lindex [dict get $geo bbox] 2]
 }
 
 # Floorplan
-# Rows of devices, bottom to top, left to right; a channel of metal3 tracks
-# lies below each row and one above the last. Each entry gives the nets that
-# run down and up: even strips, odd strips, gate and guard ring.
-set nmos sky130_fd_pr__nfet_01v8
+# Rows of devices, bottom to top, left to right. A row faces up (1) or down
+# (-1) onto its routing channel of metal3 tracks, and two rows facing each
+# other share one. Each device entry gives the nets of its even strips, odd
+# strips, gate and guard ring.
 set rows {
-    {
+    {1 {
         {mos xm5 nfet_01v8 VSSA OUT CASG VSSA {w 0.5 l 8 nf 3 m 2}}
         {mos xm5d nfet_01v8 VSSA IB_CAS IB_CAS VSSA {w 0.5 l 8 nf 1}}
         {mos xsun nfet_01v8 VSSA SUZ SUY VSSA {w 0.42 l 1 nf 1}}
-    }
-    {
+    }}
+    {-1 {
         {mos xm6b nfet_01v8 VSSA CASN IB_CAS VSSA {w 0.5 l 8 nf 1}}
         {mos xm6a nfet_01v8 CASN VCASP IB_CAS VSSA {w 0.5 l 8 nf 1}}
         {mos xmkn nfet_01v8 VSSA KRUM KRUM VSSA {w 1 l 8 nf 1}}
         {mos xmkt nfet_01v8 VSSA KS KRUM VSSA {w 1 l 8 nf 1}}
-    }
-    {
+    }}
+    {1 {
         {mos xrf1 nfet_01v8 IB_IN RF1 VDDA VSSA {w 1 l 20 nf 1}}
         {mos xrf2 nfet_01v8 RF2 RF1 VDDA VSSA {w 1 l 20 nf 1}}
-    }
-    {
+    }}
+    {-1 {
         {mos xrf3 nfet_01v8 RF2 RF3 VDDA VSSA {w 1 l 20 nf 1}}
         {mos xrf4 nfet_01v8 RF4 RF3 VDDA VSSA {w 1 l 20 nf 1}}
-    }
-    {
+    }}
+    {1 {
         {mos xrf5 nfet_01v8 RF4 FOLDG VDDA VSSA {w 1 l 20 nf 1}}
         {mos xm7a pfet_01v8 VDDA CASB VCASP VDDA {w 0.42 l 20 nf 1}}
-    }
-    {
+    }}
+    {-1 {
         {mos xm7b pfet_01v8 CASB VCASP VCASP VDDA {w 0.42 l 20 nf 1}}
         {mos xmkd pfet_01v8 VDDA IB_KRUM IB_KRUM VDDA {w 1 l 8 nf 1}}
         {mos xmkm pfet_01v8 VDDA KRUM IB_KRUM VDDA {w 1 l 8 nf 1}}
-    }
-    {
+    }}
+    {1 {
         {mos xccg nfet_01v8 VSSA VSSA CASG VSSA {w 12 l 20 nf 1}}
         {mos xckr nfet_01v8 VSSA VSSA KRUM VSSA {w 10 l 6 nf 1}}
-        {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 8 l 8 nf 1}}
-    }
-    {
+        {mos xck pfet_01v8 KD KD VDDA KD {w 12 l 10 nf 1}}
+    }}
+    {-1 {
         {resistor xrc IB_CAS CASG VSSA {w 0.35 l 14.425 nx 24}}
         {mos xcfg pfet_01v8 FOLDG FOLDG VDDA FOLDG {w 18 l 20 nf 1}}
-    }
-    {
+    }}
+    {1 {
         {mos xmpd_a pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
         {mos xmpl_a pfet_01v8 VDDA IN KD VDDA {w 3 l 16 nf 1}}
         {mos xsu1 pfet_01v8 VDDA SUA FOLDG VDDA {w 0.42 l 1 nf 1}}
         {mos xsu2 pfet_01v8 SUA SUY KD VDDA {w 0.42 l 1 nf 1}}
-    }
-    {
+    }}
+    {-1 {
         {mos xmpl_b pfet_01v8 VDDA IN KD VDDA {w 3 l 16 nf 1}}
         {mos xmpd_b pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
         {mos xsup pfet_01v8 VDDA SUZ SUY VDDA {w 0.42 l 1 nf 1}}
         {mos xsuk nfet_01v8 VSSA KD SUZ VSSA {w 0.42 l 1 nf 1}}
-    }
-    {
+    }}
+    {1 {
+        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 6}}
+        {mos xm2d pfet_01v8 VDDA IB_IN IB_IN VDDA {w 1 l 8 nf 1}}
+        {mos xm1 nfet_01v8 VSSA FOLD AMPIN VSSA {w 5 l 0.3 nf 4}}
+        {mos xm3 pfet_01v8 OUT FOLD VCASP VDDA {w 4 l 0.15 nf 1}}
+    }}
+    {-1 {
+        {mos xsuf nfet_01v8 VSSA FOLDG SUZ VSSA {w 0.42 l 1 nf 1}}
         {mos xkdum_l nfet_01v8 VSSA VSSA VSSA VSSA {w 4 l 1 nf 2}}
         {mos xmka_l nfet_01v8 KS IN VBL VSSA {w 4 l 1 nf 2}}
         {mos xmkb_l nfet_01v8 KS KD OUT VSSA {w 4 l 1 nf 2}}
         {mos xmkb_r nfet_01v8 KS KD OUT VSSA {w 4 l 1 nf 2}}
         {mos xmka_r nfet_01v8 KS IN VBL VSSA {w 4 l 1 nf 2}}
         {mos xkdum_r nfet_01v8 VSSA VSSA VSSA VSSA {w 4 l 1 nf 2}}
-    }
-    {
-        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 6}}
-        {mos xm2d pfet_01v8 VDDA IB_IN IB_IN VDDA {w 1 l 8 nf 1}}
-        {mos xm1 nfet_01v8 VSSA FOLD AMPIN VSSA {w 5 l 0.3 nf 4}}
-        {mos xm3 pfet_01v8 OUT FOLD VCASP VDDA {w 4 l 0.15 nf 1}}
-    }
-    {
+    }}
+    {-1 {
         {mim xcf IN OUT {w 3 l 3}}
         {mim xci IN INJ {w 2.1 l 2.1}}
         {mim xcl OUT VSSA {w 2 l 2}}
         {mim xsuc SUY VSSA {w 4 l 4}}
-        {mos xck pfet_01v8 KD KD VDDA KD {w 12 l 10 nf 1}}
-        {mos xsuf nfet_01v8 VSSA FOLDG SUZ VSSA {w 0.42 l 1 nf 1}}
-    }
+        {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 8 l 8 nf 1}}
+    }}
 }
 set ports {IN AMPIN INJ OUT VBL IB_IN IB_CAS IB_KRUM VDDA VSSA}
 set gap 1.3
-set x_left 0.2
-set track_pitch 0.7
+set row_gap 1.4
+set x_left 0.8
+set x_shift 0.65
+set track_pitch 0.66
 set spine_pitch 0.8
 
-# Nets that each channel carries, from the floorplan
-proc entry_nets {entry side} {
-    set kind [lindex $entry 0]
-    switch $kind {
-        mos {
-            lassign [lrange $entry 3 6] even odd gate ring
-            return [expr {$side < 0 ? [list $even $ring] : [list $odd $gate]}]
-        }
-        resistor {
-            return [expr {$side < 0 ? [lrange $entry 2 4] : {}}]
-        }
-        mim {
-            return [expr {$side < 0 ? [lrange $entry 2 3] : {}}]
-        }
+# Nets that a floorplan entry brings to its channel
+proc entry_nets {entry} {
+    switch [lindex $entry 0] {
+        mos { return [lrange $entry 3 6] }
+        resistor { return [lrange $entry 2 4] }
+        mim { return [lrange $entry 2 3] }
     }
 }
+
+# Give each row its channel: a row facing down shares the channel of an
+# upward row just below it
 set row_count [llength $rows]
+set channel_of {}
+set sequence {}
+set channel_count 0
+set open -1
+for {set r 0} {$r < $row_count} {incr r} {
+    set face [lindex $rows $r 0]
+    if {$face < 0} {
+        if {$open >= 0} {
+            lappend channel_of $open
+            set open -1
+        } else {
+            lappend sequence [list channel $channel_count]
+            lappend channel_of $channel_count
+            incr channel_count
+        }
+        lappend sequence [list row $r]
+    } else {
+        if {$open >= 0} { set open -1 }
+        lappend sequence [list row $r]
+        lappend sequence [list channel $channel_count]
+        lappend channel_of $channel_count
+        set open $channel_count
+        incr channel_count
+    }
+}
 set terminals [dict create]
-for {set c 0} {$c <= $row_count} {incr c} {
-    set nets {}
-    if {$c > 0} {
-        foreach entry [lindex $rows $c-1] { lappend nets {*}[entry_nets $entry 1] }
+set channel_nets [dict create]
+for {set c 0} {$c < $channel_count} {incr c} { dict set channel_nets $c {} }
+for {set r 0} {$r < $row_count} {incr r} {
+    set c [lindex $channel_of $r]
+    foreach entry [lindex $rows $r 1] {
+        foreach net [entry_nets $entry] {
+            dict incr terminals $net
+            dict set channel_nets $c [lsort -unique [concat [dict get $channel_nets $c] $net]]
+        }
     }
-    if {$c < $row_count} {
-        foreach entry [lindex $rows $c] { lappend nets {*}[entry_nets $entry -1] }
-    }
-    foreach net $nets { dict incr terminals $net }
-    dict set channel_nets $c [lsort -unique $nets]
 }
 
 # A net is routed if it has two stubs or is a port; single-stub inner
@@ -399,33 +419,44 @@ proc routed {net} {
     return [expr {[dict get $terminals $net] > 1 || $net in $ports}]
 }
 
-# Place the rows
+# Place the rows and channels in sequence
 set y 0.0
 set channel_y [dict create]
-for {set r 0} {$r < $row_count} {incr r} {
-    set count 0
-    foreach net [dict get $channel_nets $r] { if {[routed $net]} { incr count } }
-    set height [expr {max($count, 1) * $track_pitch + 0.8}]
-    dict set channel_y $r [list $y [expr {$y + $height}]]
-    set y [expr {$y + $height}]
+set last ""
+foreach item $sequence {
+    lassign $item kind index
+    if {$kind eq "channel"} {
+        set count 0
+        foreach net [dict get $channel_nets $index] { if {[routed $net]} { incr count } }
+        set height [expr {max($count, 1) * $track_pitch + 0.5}]
+        dict set channel_y $index [list $y [expr {$y + $height}]]
+        set y [expr {$y + $height}]
+        set last channel
+        continue
+    }
+    if {$last eq "row"} { set y [expr {$y + $row_gap}] }
+    set r $index
+    set face [lindex $rows $r 0]
     puts "placing row $r"
-    set x $x_left
+
+    # downward rows are shifted so that their strips miss those of the row facing them
+    set x [expr {$face > 0 ? $x_left : $x_left + $x_shift}]
     set top $y
-    foreach entry [lindex $rows $r] {
+    foreach entry [lindex $rows $r 1] {
         set kind [lindex $entry 0]
         set name [lindex $entry 1]
         switch $kind {
             mos {
                 lassign $entry kind name type even odd gate ring params
-                set right [mos $r $name $type $x $y $even $odd $gate $ring {*}$params]
+                set right [mos $r $face $name $type $x $y $even $odd $gate $ring {*}$params]
             }
             resistor {
                 lassign $entry kind name a b ring params
-                set right [resistor $r $name $x $y $a $b $ring {*}$params]
+                set right [resistor $r $face $name $x $y $a $b $ring {*}$params]
             }
             mim {
                 lassign $entry kind name top_net bottom_net params
-                set right [mim $r $name $x $y $top_net $bottom_net {*}$params]
+                set right [mim $r $face $name $x $y $top_net $bottom_net {*}$params]
             }
         }
         select cell $name
@@ -434,13 +465,10 @@ for {set r 0} {$r < $row_count} {incr r} {
         set top [expr {max($top, [lindex $bb 3])}]
         set x [expr {max($right, [lindex $bb 2]) + $gap}]
     }
-    puts [format "  row %d: %.2f um wide" $r $x]
+    puts [format "  row %d: %.2f um wide, %.2f um tall" $r [expr {$x - $gap}] [expr {$top - $y}]]
     set y $top
+    set last row
 }
-set count 0
-foreach net [dict get $channel_nets $row_count] { if {[routed $net]} { incr count } }
-set height [expr {max($count, 1) * $track_pitch + 0.8}]
-dict set channel_y $row_count [list $y [expr {$y + $height}]]
 
 # Spines in metal4 join a net's tracks across channels and carry the ports
 select top cell
@@ -463,13 +491,13 @@ foreach net [lsort $spined] {
 puts "routing [llength $stubs] stubs"
 set spine_y [dict create]
 set conflicts 0
-for {set c 0} {$c <= $row_count} {incr c} {
+for {set c 0} {$c < $channel_count} {incr c} {
     lassign [dict get $channel_y $c] y_low y_high
     set mine {}
     foreach s $stubs {
-        lassign $s row net x y0 side
+        lassign $s row net x y0
         if {![routed $net]} { continue }
-        if {($side > 0 && $row == $c - 1) || ($side < 0 && $row == $c)} { lappend mine $s }
+        if {[lindex $channel_of $row] == $c} { lappend mine [list $row $net $x $y0 [lindex $rows $row 0]] }
     }
 
     # order the tracks so that stubs from above take the upper ones
@@ -485,7 +513,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     set track [dict create]
     set k 0
     foreach net $order {
-        dict set track $net [expr {$y_low + 0.55 + $track_pitch * $k}]
+        dict set track $net [expr {$y_low + 0.4 + $track_pitch * $k}]
         if {[info exists ::env(PREAMP_DEBUG)]} { puts "  channel $c track $net at [dict get $track $net]" }
         incr k
     }
