@@ -63,8 +63,8 @@ Blocks
      - 57
      - ``signoff/sintrim_bias.toml``
    * - ``sintrim_preamp``
-     - 48.91
-     - 163.57
+     - 49.37
+     - 145.08
      - 44
      - ``signoff/sintrim_preamp.toml``
 
@@ -176,50 +176,59 @@ Preamplifier
 
 The preamplifier is placed and wired by the script itself. Its floorplan is
 a list of rows, bottom to top, and each entry names a device, its size and
-the nets of its even strips, odd strips, gate and guard ring. Sizes are
-changed in that list. Even strips and the guard ring run down in metal2 to
-the routing channel below the row, odd strips and the gate run up to the
-channel above. Each channel holds one metal3 track a net, and nets that
-reach more than one channel, and every port, are joined by a metal4 spine at
-the right of the block. The script finds each generated device's contacts
-by saving the generated cell and reading its rectangles, so that it holds no
-offsets of the PDK's generator.
+the nets of its even strips, odd strips, gate and guard ring. You change a
+size in that list. Each row faces up or down onto a routing channel, and a
+row facing down shares the channel of the row facing up just below it. Every
+strip runs straight out in metal2 towards the channel, the gate leaves its
+guard ring on the right and the ring is tapped on its left. A channel holds
+one metal3 track a net. Nets that reach more than one channel, and every
+port, are joined by a metal4 spine at the right of the block. The script
+finds each generated device's contacts by saving the generated cell and
+reading its rectangles, so that it holds no offsets of the PDK's generator.
+It reports any two nets whose metal2 stubs would meet in a channel.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Rows
+     - Facing
      - Devices, left to right
-   * - 0
-     - XM5 (three fingers, two copies), XM5D, XSUN
-   * - 1
-     - XM6B, XM6A, XMKN, XMKT
-   * - 2 to 4
-     - XRF1 to XRF5, XM7A
-   * - 5
-     - XM7B, XMKD, XMKM
-   * - 6
-     - XCCG, XCKR, XCCP
-   * - 7
-     - XRC1 to XRC6 as 24 poly bodies in series, XCFG
+   * - 0, 1
+     - up, down
+     - XM5 (three fingers, two copies), XM5D, XSUN / XM6B, XM6A, XMKN, XMKT
+   * - 2, 3
+     - up, down
+     - XRF1, XRF2 / XRF3, XRF4
+   * - 4, 5
+     - up, down
+     - XRF5, XM7A / XM7B, XMKD, XMKM
+   * - 6, 7
+     - up, down
+     - XCCG, XCKR, XCK / XRC1 to XRC6 as 24 poly bodies in series, XCFG
    * - 8, 9
-     - leakage mirror units PD, PL over PL, PD; XSU1, XSU2, XSUP, XSUK
-   * - 10
-     - dummy, XMKA, XMKB, XMKB, XMKA, dummy
-   * - 11
-     - XM2 (three fingers, six copies), XM2D, XM1, XM3
+     - up, down
+     - mirror units D, L, XSU1, XSU2 / mirror units L, D, XSUP, XSUK
+   * - 10, 11
+     - up, down
+     - XM2 (three fingers, six copies), XM2D, XM1, XM3 / XSUF, dummy,
+       XMKA, XMKB, XMKB, XMKA, dummy
    * - 12
-     - XCF, XCI, XCL, XSUC, XCK, XSUF
+     - down
+     - XCF, XCI, XCL, XSUC, XCCP
 
 The Krummenacher pair is drawn as four units of two fingers (W 4 um) in the
 order A B B A between two dummies with every terminal on VSSA. The leakage
 mirror is four units of W 3 um, cross-coupled over two rows. XCFG and XCK
 each sit in their own n-well, whose tap ring is their source and drain net.
-FOLD is drawn on one track in the channel between the fold source row and
-the MIM row, where XM1, XM2 and XM3 all land. Every MIM keeps 1.34 um of
-metal3 clearance, so its plates land on metal2 stubs below it. LVS merges
-the parallel fingers and units, and the series poly bodies, to the
-schematic's 44 devices.
+FOLD runs on one track of the channel between rows 10 and 11, where XM1,
+XM2 and XM3 all land. MIM plates land on metal2 stubs 1.75 um below the
+capacitor, which keeps the 1.34 um of metal3 clearance that a MIM needs.
+LVS merges the parallel fingers and units, and the series poly bodies, to
+the schematic's 44 devices.
+
+Two rows facing each other are offset by 0.65 um, so that their strips
+never share a metal2 column, and rows back to back are 1.4 um apart for the
+n-well spacing.
 
 Ports
 -----
