@@ -360,6 +360,10 @@ set row_gap 1.4
 set x_left 0.8
 set x_shift 0.65
 set track_pitch 0.66
+
+# IN takes an outer track with an empty one beside it, and its spine sits among its own
+# devices, because its coupling to OUT adds to Cf and lowers the gain
+set quiet {IN}
 set spine_pitch 0.8
 
 # Nets that a floorplan entry brings to its channel
@@ -427,7 +431,9 @@ foreach item $sequence {
     lassign $item kind index
     if {$kind eq "channel"} {
         set count 0
-        foreach net [dict get $channel_nets $index] { if {[routed $net]} { incr count } }
+        foreach net [dict get $channel_nets $index] {
+            if {[routed $net]} { incr count [expr {$net in $quiet ? 3 : 1}] }
+        }
         set height [expr {max($count, 1) * $track_pitch + 0.5}]
         dict set channel_y $index [list $y [expr {$y + $height}]]
         set y [expr {$y + $height}]
@@ -483,6 +489,13 @@ dict for {net n} $terminals {
 set spine_x [dict create]
 set k 0
 foreach net [lsort $spined] {
+    if {$net in $quiet} {
+        set xs {}
+        foreach s $stubs { if {[lindex $s 1] eq $net} { lappend xs [lindex $s 2] } }
+        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        dict set spine_x $net [expr {round($mean * 200) / 200.0}]
+        continue
+    }
     dict set spine_x $net [expr {$x_right - 0.4 - $spine_pitch * $k}]
     incr k
 }
@@ -510,9 +523,20 @@ for {set c 0} {$c < $channel_count} {incr c} {
         upvar 1 score score
         return [expr {[dict get $score $a] - [dict get $score $b]}]
     }}} [dict keys $score]]
+
+    # a quiet net takes the outer track on the side that its stubs come from
+    foreach net $quiet {
+        if {![dict exists $score $net]} { continue }
+        set order [lsearch -all -inline -not -exact $order $net]
+        if {[dict get $score $net] >= 0} { lappend order $net } else { set order [linsert $order 0 $net] }
+    }
     set track [dict create]
     set k 0
+    set spare 0
     foreach net $order {
+        if {$net in $quiet && $k > 0} { incr k }
+        if {$spare} { incr k; set spare 0 }
+        if {$net in $quiet} { set spare 1 }
         dict set track $net [expr {$y_low + 0.4 + $track_pitch * $k}]
         if {[info exists ::env(PREAMP_DEBUG)]} { puts "  channel $c track $net at [dict get $track $net]" }
         incr k
