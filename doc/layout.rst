@@ -33,13 +33,14 @@ runs Magic's full DRC, whose error count it prints. Sign-off is done by the
    make drc lvs pex
    signoff run signoff/sintrim_trimdac.toml
    signoff run signoff/sintrim_bias.toml
+   signoff run signoff/sintrim_preamp.toml
 
 ``make drc``, ``make lvs`` and ``make pex`` run that group of checks on every
 drawn block and name the blocks that are not drawn yet. A whole
 ``signoff run`` adds the block's own row at the three corners and, for the
 trim DAC, the planted layout fault. Note that the GDS must be built before
 any ``signoff run``, because ``signoff/sintrim.toml`` also simulates the
-extracted trim DAC and bias block in every row.
+extracted trim DAC, bias block and preamplifier in every row.
 
 Blocks
 ------
@@ -64,7 +65,7 @@ Blocks
      - ``signoff/sintrim_bias.toml``
    * - ``sintrim_preamp``
      - 49.37
-     - 145.08
+     - 149.04
      - 44
      - ``signoff/sintrim_preamp.toml``
 
@@ -221,7 +222,12 @@ order A B B A between two dummies with every terminal on VSSA. The leakage
 mirror is four units of W 3 um, cross-coupled over two rows. XCFG and XCK
 each sit in their own n-well, whose tap ring is their source and drain net.
 FOLD runs on one track of the channel between rows 10 and 11, where XM1,
-XM2 and XM3 all land. MIM plates land on metal2 stubs 1.75 um below the
+XM2 and XM3 all land. IN takes the outer track of each channel on the side
+that its stubs come from, with an empty track beside it, and its metal4
+spine sits among its own devices instead of at the right. This took IN's
+wiring from 33 fF to 20 fF and its coupling to OUT from 5.9 fF to 2.2 fF.
+About 1.5 fF of what is left is the fringe that the extraction finds
+between Cf's two plates, which no routing can remove. MIM plates land on metal2 stubs 1.75 um below the
 capacitor, which keeps the 1.34 um of metal3 clearance that a MIM needs.
 LVS merges the parallel fingers and units, and the series poly bodies, to
 the schematic's 44 devices.
@@ -267,8 +273,8 @@ Ports
 Results
 -------
 
-Both blocks pass DRC (the kit's KLayout deck and Magic's full rules) and LVS,
-and each configuration ends with SIGNOFF PASS. Each has one row of its own
+All three blocks pass DRC (the kit's KLayout deck and Magic's full rules)
+and LVS, and each configuration ends with SIGNOFF PASS. Each has one row of its own
 on the extracted block alone, at the nominal setting and without mismatch.
 
 .. list-table::
@@ -294,13 +300,50 @@ on the extracted block alone, at the nominal setting and without mismatch.
      - 0.71
      - 1.36
      - 1.18
+   * - Preamplifier pulsed gain at 2000 e- (uV/e-)
+     - 5.5 to 10
+     - 7.05
+     - 6.20
+     - 8.01
 
 The DAC row holds the DNL to half an LSB, so that every step lies between
 0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
 IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
 block that it feeds, with 0.2, 0.2, 0.1 and 0.03 times IREF and with ITRIM.
-Neither row is run with mismatch, so it checks the drawn connections and
-the systematic errors, not the matching.
+The preamplifier row injects 2000 e- through the block's own Cinj, with
+ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
+7.9 uV/e-, and the schematic gives 7.75, 6.73 and 8.90 uV/e- on this bench,
+so the wiring costs the gain about 9 %. No row is run with mismatch, so each
+checks the drawn connections and the systematic errors, not the matching.
+
+The channel rows that name the preamplifier are simulated on its extraction
+in ``signoff/sintrim.toml``, with the discriminator still a schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase margin (degrees)
+     - at least 55
+     - 68.2
+     - 68.4
+     - 68.4
+   * - ENC (e-)
+     - at most 200
+     - 168
+     - 164
+     - 172
+   * - Time over threshold at 16000 e- (us)
+     - 0.4 to 1.0
+     - 0.755
+     -
+     -
+
+The channel bench at tt has no functional error.
 
 Planted fault
 -------------
