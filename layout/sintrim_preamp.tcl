@@ -346,6 +346,13 @@ set rows {
         {mos xmka_r nfet_01v8 KS IN VBL VSSA {w 4 l 1 nf 2}}
         {mos xkdum_r nfet_01v8 VSSA VSSA VSSA VSSA {w 4 l 1 nf 2}}
     }}
+    {1 {
+        {mos xol pfet_01v8 VDDA OVY IB_KRUM VDDA {w 1 l 8 nf 1}}
+        {mos xos1 pfet_01v8 VDDA OVA IB_KRUM VDDA {w 1 l 8 nf 1}}
+        {mos xos2 pfet_01v8 OVA OVX IB_KRUM VDDA {w 1 l 8 nf 1}}
+        {mos xod nfet_01v8 VSSA OVY KS VSSA {w 0.42 l 1 nf 1}}
+        {mos xox pfet_01v8 OVX KD OVY VDDA {w 0.42 l 0.5 nf 1}}
+    }}
     {-1 {
         {mim xcf IN OUT {w 3 l 3}}
         {mim xci IN INJ {w 2.1 l 2.1}}
@@ -361,9 +368,11 @@ set x_left 0.8
 set x_shift 0.65
 set track_pitch 0.66
 
-# IN takes an outer track with an empty one beside it, and its spine sits among its own
-# devices, because its coupling to OUT adds to Cf and lowers the gain
+# IN takes an outer track with an empty one beside it and OUT the far one,
+# and IN's spine sits among its own devices, because coupling from IN to OUT
+# adds to Cf and lowers the gain
 set quiet {IN}
+set loud {OUT}
 set spine_pitch 0.8
 
 # Nets that a floorplan entry brings to its channel
@@ -524,11 +533,25 @@ for {set c 0} {$c < $channel_count} {incr c} {
         return [expr {[dict get $score $a] - [dict get $score $b]}]
     }}} [dict keys $score]]
 
-    # a quiet net takes the outer track on the side that its stubs come from
+    # a quiet net takes the outer track on the side that its stubs come from,
+    # and a loud one the track furthest from it on the side of its own stubs
     foreach net $quiet {
         if {![dict exists $score $net]} { continue }
         set order [lsearch -all -inline -not -exact $order $net]
-        if {[dict get $score $net] >= 0} { lappend order $net } else { set order [linsert $order 0 $net] }
+        set up [expr {[dict get $score $net] >= 0}]
+        foreach other $loud {
+            if {![dict exists $score $other]} { continue }
+            set order [lsearch -all -inline -not -exact $order $other]
+            # stay on the side of the loud net's own stubs, so that no stub
+            # crosses the channel against another
+            set k 0
+            foreach name $order {
+                if {$up ? [dict get $score $name] >= 0 : [dict get $score $name] > 0} { break }
+                incr k
+            }
+            set order [linsert $order $k $other]
+        }
+        if {$up} { lappend order $net } else { set order [linsert $order 0 $net] }
     }
     set track [dict create]
     set k 0
