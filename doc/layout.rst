@@ -65,7 +65,7 @@ Blocks
      - ``signoff/sintrim_bias.toml``
    * - ``sintrim_preamp``
      - 49.37
-     - 149.04
+     - 157.59
      - 44
      - ``signoff/sintrim_preamp.toml``
 
@@ -213,9 +213,9 @@ It reports any two nets whose metal2 stubs would meet in a channel.
      - up, down
      - XM2 (three fingers, six copies), XM2D, XM1, XM3 / XSUF, dummy,
        XMKA, XMKB, XMKB, XMKA, dummy
-   * - 12
-     - down
-     - XCF, XCI, XCL, XSUC, XCCP
+   * - 12, 13
+     - up, down
+     - XOL, XOS1, XOS2, XOD, XOX / XCF, XCI, XCL, XSUC, XCCP
 
 The Krummenacher pair is drawn as four units of two fingers (W 4 um) in the
 order A B B A between two dummies with every terminal on VSSA. The leakage
@@ -223,11 +223,12 @@ mirror is four units of W 3 um, cross-coupled over two rows. XCFG and XCK
 each sit in their own n-well, whose tap ring is their source and drain net.
 FOLD runs on one track of the channel between rows 10 and 11, where XM1,
 XM2 and XM3 all land. IN takes the outer track of each channel on the side
-that its stubs come from, with an empty track beside it, and its metal4
-spine sits among its own devices instead of at the right. This took IN's
-wiring from 33 fF to 20 fF and its coupling to OUT from 5.9 fF to 2.2 fF.
-About 1.5 fF of what is left is the fringe that the extraction finds
-between Cf's two plates, which no routing can remove. MIM plates land on metal2 stubs 1.75 um below the
+that its stubs come from, with an empty track beside it, OUT takes the
+track furthest from it on the side of OUT's own stubs, and IN's metal4
+spine sits among IN's devices instead of at the right. IN then has 20 fF of
+wiring and 2.1 fF of coupling to OUT. About 1.5 fF of that coupling is the
+fringe that the extraction finds between Cf's two plates, which no routing
+can remove. MIM plates land on metal2 stubs 1.75 um below the
 capacitor, which keeps the 1.34 um of metal3 clearance that a MIM needs.
 LVS merges the parallel fingers and units, and the series poly bodies, to
 the schematic's 44 devices.
