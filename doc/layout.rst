@@ -226,9 +226,8 @@ XM2 and XM3 all land. IN takes the outer track of each channel on the side
 that its stubs come from, with an empty track beside it, OUT takes the
 track furthest from it on the side of OUT's own stubs, and IN's metal4
 spine sits among IN's devices instead of at the right. IN then has 20 fF of
-wiring and 2.1 fF of coupling to OUT. About 1.5 fF of that coupling is the
-fringe that the extraction finds between Cf's two plates, which no routing
-can remove. MIM plates land on metal2 stubs 1.75 um below the
+wiring and 2.1 fF of coupling to OUT. About 1.5 fF of that coupling lies
+in the MIM row itself, where Cf's two plates and their stubs sit. MIM plates land on metal2 stubs 1.75 um below the
 capacitor, which keeps the 1.34 um of metal3 clearance that a MIM needs.
 LVS merges the parallel fingers and units, and the series poly bodies, to
 the schematic's 44 devices.

@@ -16,5 +16,6 @@ coupling from IN to OUT adds to Cf (20.3 fF).
 Fix. IN takes the outer track of each channel on the side of its stubs,
 with an empty track beside it, OUT the track furthest from it on the side of
 its own stubs, and IN's spine sits at the mean position of its stubs. The
-coupling fell to 2.1 fF, of which about 1.5 fF is the fringe that the
-extraction finds between Cf's plates.
+coupling fell to 2.1 fF. About 1.5 fF of it lies in the MIM row, where Cf's
+plates and their stubs sit: an extraction of the block with that row erased
+left 0.73 fF of the 2.24 fF that it had then.
