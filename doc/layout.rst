@@ -302,9 +302,9 @@ on the extracted block alone, at the nominal setting and without mismatch.
      - 1.18
    * - Preamplifier pulsed gain at 2000 e- (uV/e-)
      - 5.5 to 10
-     - 7.05
-     - 6.20
-     - 8.01
+     - 7.08
+     - 6.22
+     - 8.05
 
 The DAC row holds the DNL to half an LSB, so that every step lies between
 0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
@@ -312,8 +312,8 @@ IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
 block that it feeds, with 0.2, 0.2, 0.1 and 0.03 times IREF and with ITRIM.
 The preamplifier row injects 2000 e- through the block's own Cinj, with
 ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
-7.9 uV/e-, and the schematic gives 7.75, 6.73 and 8.90 uV/e- on this bench,
-so the wiring costs the gain about 9 %. No row is run with mismatch, so each
+7.9 uV/e-, and the schematic gives 7.74, 6.72 and 8.89 uV/e- on this bench,
+so the wiring costs the gain 7 to 10 %. No row is run with mismatch, so each
 checks the drawn connections and the systematic errors, not the matching.
 
 The channel rows that name the preamplifier are simulated on its extraction
@@ -329,17 +329,17 @@ in ``signoff/sintrim.toml``, with the discriminator still a schematic:
      - ff_hot
    * - Phase margin (degrees)
      - at least 55
-     - 68.2
-     - 68.4
-     - 68.4
+     - 68.3
+     - 68.5
+     - 68.5
    * - ENC (e-)
      - at most 200
-     - 168
-     - 164
-     - 172
+     - 167
+     - 163
+     - 171
    * - Time over threshold at 16000 e- (us)
      - 0.4 to 1.0
-     - 0.755
+     - 0.756
      -
      -
 
