@@ -329,17 +329,17 @@ in ``signoff/sintrim.toml``, with the discriminator still a schematic:
      - ff_hot
    * - Phase margin (degrees)
      - at least 55
-     - 68.3
-     - 68.5
-     - 68.5
+     - 71.2
+     - 71.5
+     - 71.7
    * - ENC (e-)
      - at most 200
-     - 167
-     - 163
-     - 171
+     - 169
+     - 165
+     - 173
    * - Time over threshold at 16000 e- (us)
      - 0.4 to 1.0
-     - 0.756
+     - 0.653
      -
      -
 
