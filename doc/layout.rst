@@ -5,8 +5,8 @@ Each block of the channel is drawn by one Magic Tcl script under
 ``layout/``. The script places the PDK's own generated devices
 (``magic::gencell sky130::...``), each with its own guard ring, and wires
 them with metal that it draws itself. Every port is labelled on metal in the
-top cell. The trim DAC and the bias block are drawn. The preamplifier and
-the discriminator are still schematics, and the assembly of the four blocks
+top cell. The trim DAC, the bias block and the preamplifier are drawn. The
+discriminator is still a schematic, and the assembly of the four blocks
 into the 50 um pitch is not built yet.
 
 Building and checking
@@ -33,13 +33,14 @@ runs Magic's full DRC, whose error count it prints. Sign-off is done by the
    make drc lvs pex
    signoff run signoff/sintrim_trimdac.toml
    signoff run signoff/sintrim_bias.toml
+   signoff run signoff/sintrim_preamp.toml
 
 ``make drc``, ``make lvs`` and ``make pex`` run that group of checks on every
 drawn block and name the blocks that are not drawn yet. A whole
 ``signoff run`` adds the block's own row at the three corners and, for the
 trim DAC, the planted layout fault. Note that the GDS must be built before
 any ``signoff run``, because ``signoff/sintrim.toml`` also simulates the
-extracted trim DAC and bias block in every row.
+extracted trim DAC, bias block and preamplifier in every row.
 
 Blocks
 ------
@@ -62,8 +63,13 @@ Blocks
      - 40.80
      - 57
      - ``signoff/sintrim_bias.toml``
+   * - ``sintrim_preamp``
+     - 49.37
+     - 157.59
+     - 44
+     - ``signoff/sintrim_preamp.toml``
 
-Both fit within the 50 um channel pitch. The sizes are those of the GDS
+All three fit within the 50 um channel pitch. The sizes are those of the GDS
 bounding box.
 
 Trim DAC
@@ -162,6 +168,74 @@ step. The
 gate lines cross between rows on metal3 connectors at the left and right
 edges.
 
+Preamplifier
+------------
+
+.. figure:: sintrim_preamp.png
+
+   ``$PYTHON_EXE layout/png.py build/gds/sintrim_preamp.gds doc/sintrim_preamp.png``
+
+The preamplifier is placed and wired by the script itself. Its floorplan is
+a list of rows, bottom to top, and each entry names a device, its size and
+the nets of its even strips, odd strips, gate and guard ring. You change a
+size in that list. Each row faces up or down onto a routing channel, and a
+row facing down shares the channel of the row facing up just below it. Every
+strip runs straight out in metal2 towards the channel, the gate leaves its
+guard ring on the right and the ring is tapped on its left. A channel holds
+one metal3 track a net. Nets that reach more than one channel, and every
+port, are joined by a metal4 spine at the right of the block. The script
+finds each generated device's contacts by saving the generated cell and
+reading its rectangles, so that it holds no offsets of the PDK's generator.
+It reports any two nets whose metal2 stubs would meet in a channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Facing
+     - Devices, left to right
+   * - 0, 1
+     - up, down
+     - XM5 (three fingers, two copies), XM5D, XSUN / XM6B, XM6A, XMKN, XMKT
+   * - 2, 3
+     - up, down
+     - XRF1, XRF2 / XRF3, XRF4
+   * - 4, 5
+     - up, down
+     - XRF5, XM7A / XM7B, XMKD, XMKM
+   * - 6, 7
+     - up, down
+     - XCCG, XCKR, XCK / XRC1 to XRC6 as 24 poly bodies in series, XCFG
+   * - 8, 9
+     - up, down
+     - mirror units D, L, XSU1, XSU2 / mirror units L, D, XSUP, XSUK
+   * - 10, 11
+     - up, down
+     - XM2 (three fingers, six copies), XM2D, XM1, XM3 / XSUF, dummy,
+       XMKA, XMKB, XMKB, XMKA, dummy
+   * - 12, 13
+     - up, down
+     - XOL, XOS1, XOS2, XOD, XOX / XCF, XCI, XCL, XSUC, XCCP
+
+The Krummenacher pair is drawn as four units of two fingers (W 4 um) in the
+order A B B A between two dummies with every terminal on VSSA. The leakage
+mirror is four units of W 3 um, cross-coupled over two rows. XCFG and XCK
+each sit in their own n-well, whose tap ring is their source and drain net.
+FOLD runs on one track of the channel between rows 10 and 11, where XM1,
+XM2 and XM3 all land. IN takes the outer track of each channel on the side
+that its stubs come from, with an empty track beside it, OUT takes the
+track furthest from it on the side of OUT's own stubs, and IN's metal4
+spine sits among IN's devices instead of at the right. IN then has 20 fF of
+wiring and 2.1 fF of coupling to OUT. About 1.5 fF of that coupling lies
+in the MIM row itself, where Cf's two plates and their stubs sit. MIM plates land on metal2 stubs 1.75 um below the
+capacitor, which keeps the 1.34 um of metal3 clearance that a MIM needs.
+LVS merges the parallel fingers and units, and the series poly bodies, to
+the schematic's 44 devices.
+
+Two rows facing each other are offset by 0.65 um, so that their strips
+never share a metal2 column, and rows back to back are 1.4 um apart for the
+n-well spacing.
+
 Ports
 -----
 
@@ -192,12 +266,15 @@ Ports
    * - ``sintrim_bias``
      - VDDA, VSSA
      - metal1
+   * - ``sintrim_preamp``
+     - every port
+     - metal4, on its spine at the right
 
 Results
 -------
 
-Both blocks pass DRC (the kit's KLayout deck and Magic's full rules) and LVS,
-and each configuration ends with SIGNOFF PASS. Each has one row of its own
+All three blocks pass DRC (the kit's KLayout deck and Magic's full rules)
+and LVS, and each configuration ends with SIGNOFF PASS. Each has one row of its own
 on the extracted block alone, at the nominal setting and without mismatch.
 
 .. list-table::
@@ -223,13 +300,50 @@ on the extracted block alone, at the nominal setting and without mismatch.
      - 0.71
      - 1.36
      - 1.18
+   * - Preamplifier pulsed gain at 2000 e- (uV/e-)
+     - 5.5 to 10
+     - 7.08
+     - 6.22
+     - 8.05
 
 The DAC row holds the DNL to half an LSB, so that every step lies between
 0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
 IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
 block that it feeds, with 0.2, 0.2, 0.1 and 0.03 times IREF and with ITRIM.
-Neither row is run with mismatch, so it checks the drawn connections and
-the systematic errors, not the matching.
+The preamplifier row injects 2000 e- through the block's own Cinj, with
+ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
+7.9 uV/e-, and the schematic gives 7.74, 6.72 and 8.89 uV/e- on this bench,
+so the wiring costs the gain 7 to 10 %. No row is run with mismatch, so each
+checks the drawn connections and the systematic errors, not the matching.
+
+The channel rows that name the preamplifier are simulated on its extraction
+in ``signoff/sintrim.toml``, with the discriminator still a schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase margin (degrees)
+     - at least 55
+     - 71.2
+     - 71.5
+     - 71.7
+   * - ENC (e-)
+     - at most 200
+     - 169
+     - 165
+     - 173
+   * - Time over threshold at 16000 e- (us)
+     - 0.4 to 1.0
+     - 0.653
+     -
+     -
+
+The channel bench at tt has no functional error.
 
 Planted fault
 -------------
