@@ -9,7 +9,7 @@ XL M G VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC D C M VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sintrim_bias_unitn
 
-* 15 nA NMOS unit
+* 13.3 nA NMOS unit
 .subckt sintrim_bias_unitk D G C M VSSA
 * same current density as the 50 nA unit, long for about 3 % matching
 XL M G VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -67,16 +67,19 @@ XCAS2 IB_CAS PBIAS VDDA sintrim_bias_unitp
 XCAS3 IB_CAS PBIAS VDDA sintrim_bias_unitp
 XCAS4 IB_CAS PBIAS VDDA sintrim_bias_unitp
 
-* feed the Krummenacher mirror, 3 x 10 nA
+* feed the Krummenacher mirror, 4 x 10 nA
 XKF0 KCAS PBIAS VDDA sintrim_bias_unitp
 XKF1 KCAS PBIAS VDDA sintrim_bias_unitp
 XKF2 KCAS PBIAS VDDA sintrim_bias_unitp
+XKF3 KCAS PBIAS VDDA sintrim_bias_unitp
 
-* mirror the Krummenacher feed, 2 x 15 nA
+* mirror the Krummenacher feed, 3 x 13.3 nA
 XKM0 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 XKM1 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
+XKM2 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 
-* sink Ikrum, one 15 nA unit (IREF x 1/10 x 3/5 x 1/2)
+* sink Ikrum, one 13.3 nA unit (IREF x 1/10 x 4/5 x 1/3)
+* 13.3 nA rather than 15 centres ToT at 16000 e- near 0.62 us at every corner
 XKRUM IB_KRUM KGATE KCAS KRUM_M VSSA sintrim_bias_unitk
 
 * mirror ITRIM
