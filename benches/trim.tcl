@@ -12,13 +12,20 @@ set nominalItrim 9.6e-9
 set halfWidth 50.0
 set halvings 4
 
+# VTH ramps for the DC trips; the mismatch-free channel trips within 1 mV of PRE
+# plus code 8's drop, a sample within about 6 sigma of its spread
+set nominalSpan 0.005
+set sampleSpan 0.02
+set tripRate 2000.0
+
 proc Progress {text} {
     global started
     puts [format "%5.1f s  %s" [expr {([clock milliseconds] - $started) / 1000.0}] $text]
 }
 
 proc Main {} {
-    global root targetElectrons stepElectrons referenceCode nominalItrim halfWidth halvings
+    global root targetElectrons stepElectrons referenceCode nominalItrim halfWidth halvings \
+        nominalSpan sampleSpan tripRate
     set folder [need SIGNOFF_DIR]
     set headerPath [need SIGNOFF_HEADER]
     set netlist [need SIGNOFF_NETLIST]
@@ -46,7 +53,8 @@ proc Main {} {
     set_itrim session $nominalItrim
     lassign [drops session $dvdd [list 0 $referenceCode 15]] first referenceDrop last
     set_code session $referenceCode $dvdd
-    set trip [dc_trip session [expr {[dict get $rest pre] + $referenceDrop}] $vdd]
+    set trip [dc_trip session [expr {[dict get $rest pre] + $referenceDrop}] $vdd \
+        $nominalSpan $tripRate]
 
     # take the gain with VTH 8 mV above the trip, near its setting
     set_vth session [expr {$trip + 0.008}]
@@ -80,7 +88,8 @@ proc Main {} {
     set cinj [dict get $rest cinj]
     set codeDrops [drops session $dvdd]
     set_code session $referenceCode $dvdd
-    set trip [dc_trip session [expr {[dict get $rest pre] + [lindex $codeDrops $referenceCode]}] $vdd]
+    set trip [dc_trip session [expr {[dict get $rest pre] + [lindex $codeDrops $referenceCode]}] $vdd \
+        $sampleSpan $tripRate]
     set_vth session [expr {$trip + 0.008}]
     set gain [gain session $cinj]
     set_vth session $vth

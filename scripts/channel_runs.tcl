@@ -14,7 +14,7 @@ namespace eval sintrim::channel {
     namespace import ::sintrim::measure::*
     variable electron 1.602176634e-19
     variable injectAt 50e-9
-    variable window 500e-9
+    variable window 300e-9
     variable baseline 0.9
 }
 
@@ -163,7 +163,7 @@ proc sintrim::channel::inject {sessionVariable electrons cinj {stop 0}} {
     sintrim::session::run session \
         "alter @vinj\[pulse\] = \[ $baseline $level $injectAt 2n 2n 1 2 \]"
     if {$stop == 0} {
-        set stop [expr {$injectAt + $window + 100e-9}]
+        set stop [expr {$injectAt + $window + 10e-9}]
     }
     sintrim::session::run session "tran 2n $stop"
 }
@@ -172,11 +172,11 @@ proc sintrim::channel::inject {sessionVariable electrons cinj {stop 0}} {
 proc sintrim::channel::gain {sessionVariable cinj} {
     upvar 1 $sessionVariable session
     variable injectAt
-    inject session 2000 $cinj 1.2e-6
+    inject session 2000 $cinj 0.6e-6
     set base [sintrim::session::measure session tran pre_base \
         "find v(xch.pre) at=[expr {$injectAt - 1e-9}]"]
     set top [sintrim::session::measure session tran pre_top \
-        "max v(xch.pre) from=$injectAt to=1.2e-6"]
+        "max v(xch.pre) from=$injectAt to=0.6e-6"]
     expr {($top - $base) / 2000.0}
 }
 
@@ -218,9 +218,9 @@ proc sintrim::channel::drops {sessionVariable dvdd {codes {}}} {
 }
 
 # VTH at which OUT trips at rest, from a slow falling ramp of VTH
-# The ramp runs at 1 mV/us, so the discriminator's lag moves the trip by well
-# under 0.1 mV. Only the bracket of the bisection and the printed offset
-# between pulsed and DC thresholds rest on this value.
+# The discriminator's delay times the ramp's rate moves the trip, by about
+# 0.1 mV at 2 mV/us. A bench that compares trips takes them all at one rate,
+# so that this lag cancels.
 proc sintrim::channel::dc_trip {sessionVariable center vdd {span 0.02} {rate 1000.0}} {
     upvar 1 $sessionVariable session
     set high [expr {$center + $span}]
