@@ -127,3 +127,143 @@ row whose covering part is not built yet says so, and the part is listed in
        give a hit; without it the whole record is reported.
      - ``startup`` at every corner, and the start-up tests in
        ``tests/figures.test``.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as at a design review, from its netlists, its CI
+run and a few runs at conditions that the benches did not cover. The plan was
+then revised and reviewed once more (R20 to R26). The figures that close each
+row are in the README's results table, from the sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The code was chosen from the DC steps anchored on the pulsed threshold
+       at code 8. The pulsed-minus-DC offset grows with the distance between
+       rest and trip, so codes far from 8 landed off target.
+     - serious
+     - The code is chosen from the DC trip points alone: the code whose DC
+       threshold lies nearest the DC target, which the mismatch-free channel
+       gives in the same run. ITRIM is set on the mismatch-free channel for
+       a 150 e- DC step, which the fast discriminator follows.
+     - ``dispersion_trimmed`` at every corner. The trim bench prints
+       ``dc_threshold_e``, ``pulsed_minus_dc_e`` at the chosen code,
+       ``dc_target_e`` and ``code_at_rail`` for every sample, and
+       ``tests/channel.test`` holds the DC thresholds' arithmetic.
+   * - R13
+     - The discriminator was slow: its pulsed threshold strayed from the DC
+       trip, OUT fell 160 to 200 ns late and the doubled Ikrum was not
+       caught.
+     - serious
+     - The discriminator was rebuilt with two linear stages and a
+       rail-to-rail output (note "Discriminator first stage saturating at
+       rest").
+     - The trim bench's ``pulsed_minus_dc_e``, ``walk`` and the planted
+       fault ``krum_mirror_doubled`` caught by ``tot_16k``.
+   * - R14
+     - The untrimmed spread was 471 to 712 e- against a sizing near 400 e-,
+       so the codes ran out at ss_cold.
+     - serious
+     - The discriminator's offset devices were resized with the rebuild, and
+       the preamplifier's share was measured (note "Leakage mirror area").
+       The Krummenacher pair stays near 16 um2 for the phase margin.
+     - ``dispersion_untrimmed`` at every corner and the trim bench's
+       ``code_at_rail``.
+   * - R15
+     - A step on VDDA at idle fired OUT, because PMOS gate filters were
+       referenced to VSSA.
+     - serious
+     - FOLDG's and KD's filters are accumulation PMOS capacitors to VDDA,
+       CASG's filter is poly, and PDAC has no capacitor (note "Supply step
+       through the gate filters").
+     - The ``supply`` bench and its own row ``supply_false_hits`` at every
+       corner, which also print PRE's and REF's excursions in e-.
+   * - R16
+     - A trim sample took about 65 s of CPU, so CI needed about 60 minutes
+       on two cores.
+     - serious
+     - The code choice needs no pulsed anchor, the bisections take 4
+       halvings on 50 e- about the DC prediction in 0.3 us windows, and the
+       DC trips ramp at 2 mV/us.
+     - The trim bench prints ``cpu_s``, and ``.ci/run`` prints its time.
+   * - R17
+     - The phase margin was 59.0 degrees at ff_hot on the schematic.
+     - minor
+     - The cascode is at the minimum length (note "Phase margin at
+       ff_hot"), which holds at least 62 degrees on the
+       schematic, and FOLD is drawn on one short track.
+     - ``phase_margin`` on the extracted preamplifier at every corner.
+   * - R18
+     - Each channel draws current from VTH, and along a column the line's
+       drop grows with the square of its length.
+     - minor
+     - The datasheet states the VTH current per channel and the line
+       resistance a column may have.
+     - Not built yet: the datasheet, listed in ``signoff/pending``.
+   * - R19
+     - The pulsed gain is near Q/Cf, not 0.8 Q/Cf, so budgets in mV were
+       low.
+     - minor
+     - Every budget is in the measured pulsed gain. The gain is now taken
+       with VTH near its setting, because the discriminator's pair loads
+       PRE less when it is switched hard (about 14 % at tt).
+     - The trim bench prints ``gain_uv_per_e`` for every sample.
+   * - R20
+     - R16's fix removed no run, so a sample still needed about 95 s.
+     - serious
+     - As R16.
+     - As R16.
+   * - R21
+     - Sized in mV at tt, the spread grows 1.25 times at ss_cold and the
+       codes run out there.
+     - serious
+     - As R14, with ss_cold as the sizing corner.
+     - ``dispersion_untrimmed`` at ss_cold and ``code_at_rail``.
+   * - R22
+     - The benches read Cinj by a device path inside the preamplifier, which
+       extraction renumbers.
+     - serious
+     - A command bench reads the MIM between IN and INJ from
+       ``$SIGNOFF_NETLIST`` and adds a copy of that size to its deck. A plain
+       deck reads a copy at the drawn size in ``benches/set_threshold.spice``.
+     - Every injecting bench on the extracted preamplifier, and
+       ``tests/channel.test``, which also holds the copy's size to the
+       preamplifier's.
+   * - R23
+     - The wrapper held ideal wire loads, which LVS refuses.
+     - serious
+     - The wrapper holds the four blocks only. The estimated loads between
+       blocks are in ``benches/wire_loads.spice``, which only
+       ``signoff/sintrim.toml`` brings in, on the wrapper's flattened net
+       names.
+     - The assembly's LVS and the channel bench in both configurations.
+   * - R24
+     - A filter held at VDDA starts its PMOS off, which would add 27 to
+       40 us to start-up.
+     - minor
+     - A start-up circuit pulls FOLDG and KD down until both the fold source
+       and the leakage mirror conduct.
+     - ``startup`` at every corner.
+   * - R25
+     - With a fast discriminator, ToT at 16000 e- falls below the planned
+       0.6 to 0.8 us.
+     - minor
+     - The default Ikrum is 13.3 nA (IREF x 1/10 x 4/5 x 1/3).
+     - ``tot_16k`` at every corner and the planted fault
+       ``krum_mirror_doubled``.
+   * - R26
+     - After a large overload the leakage filter KD is pushed, and the
+       baseline recovers slowly.
+     - minor
+     - A clamp feeds KD about Ikrum/2 while the pair is saturated (note
+       "Recovery after an overload").
+     - A run at tt written up in that note. The datasheet's overload figure
+       is not built yet.
