@@ -47,13 +47,12 @@ row whose covering part is not built yet says so, and the part is listed in
      - A first stage that rests at a rail puts the pulsed threshold 370 to
        660 e- above the DC trip, and the code lands 2 to 4 codes off.
      - serious
-     - The first stage has low gain and never saturates, and the DC choice is
-       referred to the sample's own pulsed threshold at code 8.
-     - The trim bench prints ``pulsed_minus_dc_e`` for every sample. It
-       shows the case still open: the first-cut discriminator strays 100 to
-       300 e- from its DC trip, and ``dispersion_trimmed`` misses (note
-       "Discriminator too slow for the trim"). The ``sar_code`` row comes
-       with the trim controller, not built yet.
+     - The first stage has low gain and never saturates. The first cut's
+       anchor on the pulsed threshold at code 8 did not carry to other codes,
+       so the code is now chosen from DC trip points alone (R12, R13).
+     - The trim bench prints ``pulsed_minus_dc_e`` at the chosen code for
+       every sample. The ``sar_code`` row comes with the trim controller, not
+       built yet.
    * - R5
      - A model without the preamplifier's rise and with a static
        discriminator is 20 to 59 % short on ToT at 2000 e-.
@@ -73,20 +72,19 @@ row whose covering part is not built yet says so, and the part is listed in
      - With n of 1.41, Cf 18 % high and a slow trailing edge, OUT is 0.91 to
        1.05 us wide at 16000 e-.
      - serious
-     - The default Ikrum is 15 nA, and the trailing delay must stay under
-       50 ns.
-     - ``tot_16k`` at every corner, met at 0.66 to 0.69 us. The trailing
-       delay is 160 to 200 ns, so this fix is still open and is listed with
-       the planted fault that it hides.
+     - The trailing delay must stay under 50 ns, and the default Ikrum is
+       13.3 nA once the discriminator is fast (R25).
+     - ``tot_16k`` at every corner, and the planted fault
+       ``krum_mirror_doubled``, which the fast discriminator lets
+       ``tot_16k`` catch.
    * - R8
      - Without a load at PRE the loop crosses near 24 MHz and ENC reaches
        198 to 210 e- at ff_hot.
      - serious
      - A load at PRE sets the band; ENC is budgeted at ff_hot.
-     - ``enc`` at every corner on the schematic. The Krummenacher pair's own
-       gate already loads PRE, so the MIM load is about 20 fF (note
-       "Krummenacher pair loading the loop"). The extracted run waits for the
-       layout.
+     - ``enc`` at every corner on the extracted preamplifier. The
+       Krummenacher pair's own gate already loads PRE, so the MIM load is
+       small (note "Krummenacher pair loading the loop").
    * - R9
      - The planned CPU time passes the CI limit on a 2-core machine.
      - serious
