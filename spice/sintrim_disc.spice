@@ -1,14 +1,10 @@
 * sintrim discriminator
 .subckt sintrim_disc INP INN OUT IB_DISC VDDA VSSA
 
-* mirror IB_DISC into the two tails and the sink bias
+* mirror IB_DISC into the two tails
 XMPB IB_DISC IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPT TAIL IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
 XMPS TAIL2 IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
-XMPN NB IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* make the sink bias
-XMNB NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
 * The first cut's size. A larger pair lowers the offset but loads PRE and costs
@@ -20,23 +16,43 @@ XMP2 P2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24
 XMC1 A VSSA P1 P1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 B VSSA P2 P2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* load the first stage, about 1 MOhm a side
+* load the first stage, about 0.7 MOhm a side
 * Resistors stay linear at rest and match far better than diode loads of the same
-* capacitance. Each segment has its r0 end toward VSSA; the other way round, the
-* model's voltage coefficient overflows in the channel's first Newton steps at ff_hot.
-XRA1 RA1 A VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRA2 RA2 RA1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRA3 RA3 RA2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRA4 VSSA RA3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRB1 RB1 B VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRB2 RB2 RB1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRB3 RB3 RB2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRB4 VSSA RB3 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=36
-
-* take a third of each side's current around the resistors
-* This keeps A and B near 0.5 V, so that the second stage's tail has headroom at ss_cold.
-XMS1 A NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16
-XMS2 B NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16
+* capacitance. On high-resistance poly the load's own capacitance grows with the
+* square of its value, so 1 MOhm slowed the trailing edge by 14 ns; 0.7 MOhm
+* carries the whole side current with A and B near 0.45 V and needs no sink.
+XRA1 RA1 A VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA2 RA2 RA1 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA3 RA3 RA2 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA4 RA4 RA3 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA5 RA5 RA4 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA6 RA6 RA5 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA7 RA7 RA6 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA8 RA8 RA7 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA9 RA9 RA8 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA10 RA10 RA9 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA11 RA11 RA10 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA12 RA12 RA11 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA13 RA13 RA12 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA14 RA14 RA13 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA15 RA15 RA14 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRA16 VSSA RA15 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB1 RB1 B VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB2 RB2 RB1 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB3 RB3 RB2 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB4 RB4 RB3 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB5 RB5 RB4 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB6 RB6 RB5 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB7 RB7 RB6 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB8 RB8 RB7 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB9 RB9 RB8 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB10 RB10 RB9 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB11 RB11 RB10 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB12 RB12 RB11 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB13 RB13 RB12 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB14 RB14 RB13 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB15 RB15 RB14 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB16 VSSA RB15 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
 
 * clamp A and B
 * With VTH far above PRE the whole tail flows into A. Below a PMOS threshold the
