@@ -38,8 +38,8 @@ crossings:
 	tclsh scripts/crossings.tcl
 
 # Drawn blocks; the others are still schematics
-DRAWN := sintrim_trimdac sintrim_bias
-UNDRAWN := sintrim_preamp sintrim_disc
+DRAWN := sintrim_trimdac sintrim_bias sintrim_disc
+UNDRAWN := sintrim_preamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/gds/%.gds)

@@ -73,13 +73,4 @@ XMNI1 N1 Z VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMPI1 N1 Z VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI2 OUT N1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMPI2 OUT N1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-
-* wire loads, estimated
-CWP1 P1 VSSA 2f
-CWP2 P2 VSSA 2f
-CWA A VSSA 1f
-CWB B VSSA 1f
-CWZ Z VSSA 1f
-CWD D VSSA 1f
-CWN1 N1 VSSA 0.5f
 .ends
