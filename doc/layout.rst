@@ -162,6 +162,130 @@ step. The
 gate lines cross between rows on metal3 connectors at the left and right
 edges.
 
+Discriminator
+-------------
+
+.. figure:: sintrim_disc.png
+
+   ``$PYTHON_EXE layout/png.py build/gds/sintrim_disc.gds doc/sintrim_disc.png``
+
+The discriminator is 50.00 um wide and 59.42 um high. From the bottom, it
+holds the load resistor array, a gate channel, a row of the small devices, a
+source-drain channel, the input pair with its two input tracks above it, and
+the bias mirror along the top edge.
+
+The 32 load bodies (W 0.35 um, L 43.5 um) lie across the full width in one
+guard ring, with a dummy body at each end. The two strings are interleaved
+as A B B A from the bottom, so that both have their centroid at the centre
+of the array. Each string starts at its top body on the west side and ends
+on VSSA at the bottom. Where two of its bodies are neighbours it turns
+through a metal1 jumper, and where they are not it crosses the other
+string's pair on a metal2 jumper at the opposite end. The ring carries VSSA
+on metal1 along its top and bottom edges.
+
+The input pair is twelve units of two 8 um fingers in one row, with a dummy
+unit at each end, all in one well on TAIL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+   * - Device
+     - dummy
+     - XMP1
+     - XMP2
+     - XMP2
+     - XMP1
+     - XMP1
+     - XMP2
+     - XMP2
+     - XMP1
+     - XMP1
+     - XMP2
+     - XMP2
+     - XMP1
+     - dummy
+
+Three metal2 bars inside the row collect TAIL, P1 and P2. INP and INN run on
+metal2 just above the row and leave on the west edge, away from OUT.
+
+In the row of small devices the clamps and cascodes sit to the west. The
+second stage's pair (XMP4, XMP3, one well on TAIL2) lies between the two
+halves of its mirror, and the first inverter follows XMN3 with its gates
+contacted from above, so Z stays on one short track. The second inverter
+drives OUT on the east edge. Gates leave downwards into the gate channel, where a
+VSSA track runs between A and B, and sources and drains upwards into the
+source-drain channel. TAIL, TAIL2, P1 and P2 cross the pair on metal3. The
+bias mirror (XMPS, the IB_DISC diode, XMPT) shares one VDDA well, and VDDA
+reaches the inverters down the east edge on metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - INP, INN
+     - metal2
+     - west edge, above the input pair
+   * - IB_DISC
+     - metal1
+     - west edge, on the bias mirror's gate bar
+   * - OUT
+     - metal2
+     - east edge, above the inverters
+   * - VDDA
+     - metal2
+     - west edge, on the bias mirror's source bar
+   * - VSSA
+     - metal1
+     - resistor ring, bottom west corner
+
+The block passes DRC (the kit's KLayout deck and Magic's full rules) and
+LVS (25 devices), and ``signoff run signoff/sintrim_disc.toml`` ends with
+SIGNOFF PASS. Its own row ramps INP through INN at 0.3 mV/ns, from 8 mV
+below to 16 mV above, about as PRE crosses a 1000 e- threshold on a
+3000 e- pulse, and measures the time to OUT at half the supply on the
+extracted block alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Discriminator delay on the ramp, extracted (ns)
+     - at most 75
+     - 63.8
+     - 63.3
+     - 65.6
+   * - The same on the schematic (ns, not a row)
+     -
+     - 39.9
+     - 39.7
+     - 41.2
+
+The extracted block has 265 fF of wiring capacitance in all. Z, A and B
+are driven by a few hundred nA, so the few femtofarads of track at each of
+them account for most of the difference (see the failure note
+"Discriminator slowed by its own wiring").
+
 Ports
 -----
 
