@@ -39,7 +39,15 @@ Figure                                            tt      ss_cold ff_hot
 Trailing delay, 16000 e- (ns)                     44.8    51.2    35.5
 Walk, 3000 e- against 16000 e- (ns)               34.6    31.5    38.7
 Input-referred offset, sigma, 60 seeds (mV)       1.82    1.73    1.97
+Pulsed minus DC, sigma, 10 samples (e-)           10.9    11.3    9.95
+ToT at 16000 e- (us)                              0.554   0.567   0.553
+Channel errors                                    0       0       0
+Start-up (us)                                     63.7    63.8    62.2
+Preamplifier phase margin (deg)                   68.0    69.4    67.6
 ================================================ ======= ======= =======
+
+The discriminator takes 1.88 uA from VDDA at tt, IB_DISC included, since
+the sinks' 0.1 uA bias branch is gone.
 
 Twelve bodies a side (0.53 MOhm) gave 40.0 ns of trailing delay and 34.4 ns
 of walk at tt, but 2.18 mV of offset. Sixteen bodies are the middle of the
