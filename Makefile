@@ -37,13 +37,13 @@ signoff:
 crossings:
 	tclsh scripts/crossings.tcl
 
-# Drawn blocks; the others are still schematics
-DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp
-UNDRAWN := sintrim_disc
+# Drawn blocks
+DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp sintrim_disc
+UNDRAWN :=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/gds/%.gds)
-	@echo "make layout: not drawn yet: $(UNDRAWN) (signoff/pending: layout, channel_layout)" >&2
+	$(if $(UNDRAWN),@echo "make layout: not drawn yet: $(UNDRAWN)" >&2)
 
 build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $<
@@ -54,7 +54,7 @@ drc lvs pex: layout
 		echo "== $$block: $@"; \
 		signoff run signoff/$$block.toml --only $@ || exit 1; \
 	done
-	@echo "make $@: not drawn yet: $(UNDRAWN)" >&2
+	$(if $(UNDRAWN),@echo "make $@: not drawn yet: $(UNDRAWN)" >&2)
 
 model:
 	@echo "make model: the Verilog-A model is not written yet (signoff/pending: model, sintrim:spec:model_tot)" >&2

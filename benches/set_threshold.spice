@@ -48,6 +48,7 @@ let gain = (pre_peak - pre_base) / 2000
 set gain_v_per_e = "$&gain"
 let gain_uv_per_e = gain * 1e6
 echo "gain_uv_per_e = $&gain_uv_per_e"
+alter @vinj[pulse] = [ 0.9 0.9 100n 2n 2n 1 2 ]
 
 * put the threshold at 1000 e- above the DC trip
 let vth_set = $vth_trip_v + 1000 * $gain_v_per_e
