@@ -79,7 +79,7 @@ XKM1 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 XKM2 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 
 * sink Ikrum, one 13.3 nA unit (IREF x 1/10 x 4/5 x 1/3)
-* 13.3 nA rather than 15 centres ToT at 16000 e- near 0.62 us at every corner
+* 13.3 nA puts ToT at 16000 e- near 0.74 us on the extracted channel, inside its 0.4 to 1.0 us
 XKRUM IB_KRUM KGATE KCAS KRUM_M VSSA sintrim_bias_unitk
 
 * mirror ITRIM
