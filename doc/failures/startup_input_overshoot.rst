@@ -3,7 +3,7 @@ Start-up held back by the input node
 
 On the extracted channel the start-up bench settles in 97.8 us at tt,
 94.9 us at ss_cold and 98.6 us at ff_hot, against 100 us (``signoff sim
-signoff/sintrim.toml startup`` at each corner). At three of the crossings it
+signoff/sintrim.toml startup`` at each corner). At two of the crossings it
 misses: 101.8 us slow and cold at 1.98 V, 100.3 us fast and hot with high
 resistors and capacitors (``make crossings``, recorded in the crossings
 page). The schematic preamplifier settles in 70.1 us at tt on the same bench.
