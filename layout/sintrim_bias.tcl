@@ -153,6 +153,7 @@ proc hline {x1 x2 y} {
 }
 
 # Floorplan, bottom to top
+# NK: the third Krummenacher master, right under the Ikrum copy
 # NC: the 15 nA stacks, outputs up into channel NBC
 # NB: 50 nA stacks, outputs up into channel NAB
 # NA: 50 nA stacks turned over, outputs down into channel NAB
@@ -164,6 +165,7 @@ set x_iref 1.9
 set x_pbias 42.6
 set x_kcas 43.3
 
+set y_nk -4.5
 set y_nc 2.3
 set y_nb 11.0
 set y_na 24.8
@@ -198,6 +200,24 @@ hline [expr {[lindex $nc_x 0] - 0.3}] [expr {[lindex $nc_x 2] + 0.3}] $y_kgate
 hline [expr {[lindex $nc_x 0] + 3.2}] [expr {[lindex $nc_x 2] + 3.8}] $y_kcas
 hline [expr {[lindex $nc_x 3] - 0.3}] [expr {[lindex $nc_x 4] + 0.3}] $y_kgate
 hline [expr {[lindex $nc_x 3] + 3.2}] [expr {[lindex $nc_x 4] + 3.8}] $y_kcas
+
+# Krummenacher master under the Ikrum copy
+# Its gate and cascode rails climb to row NC on metal3, beside the stack.
+set x_nk [lindex $nc_x 1]
+stack_15n kmirror2 $x_nk $y_nk 1
+set y_kgate_nk [expr {$y_nk - 1.025}]
+set y_kcas_nk [expr {$y_nk + 3.665}]
+set x_kgate_up [expr {$x_nk - 2.25}]
+set x_kcas_up [expr {$x_nk + 4.35}]
+hline $x_kgate_up [expr {$x_nk + 0.3}] $y_kgate_nk
+hline [expr {$x_nk + 3.2}] $x_kcas_up $y_kcas_nk
+via2 $x_kgate_up $y_kgate_nk
+via2 $x_kgate_up $y_kgate
+via2 $x_kcas_up $y_kcas_nk
+via2 $x_kcas_up $y_kcas
+rect metal3 [expr {$x_kgate_up - 0.2}] $y_kgate_nk [expr {$x_kgate_up + 0.2}] $y_kgate
+rect metal3 [expr {$x_kcas_up - 0.2}] $y_kcas_nk [expr {$x_kcas_up + 0.2}] $y_kcas
+
 pin ITRIM metal2 [expr {[lindex $nc_x 3] + 4.2}] [expr {$y_kcas - 0.13}] [expr {[lindex $nc_x 3] + 4.8}] [expr {$y_kcas + 0.13}]
 
 # channel NBC
@@ -270,10 +290,13 @@ pin IB_DISC metal2 [expr {[lindex $disc_x 0]}] [expr {$t_disc - 0.13}] [expr {[l
 
 # PMOS units
 # P1 and P2 are offset by half a pitch, so that their drain stubs never
-# share a column in channel PA.
+# share a column in channel PA. Slot k of P1 and slot 7 - k of P2 lie
+# point-symmetric about the centre of the two rows and hold the same kind,
+# except the PDAC pair at the left of P2 and the PBIAS and IB_CAS units
+# facing it.
 puts "placing the PMOS units"
-set p1_kinds {C M C K M C K M}
-set p2_kinds {D X M C K M C}
+set p1_kinds {C K M M K C M C}
+set p2_kinds {D X C K M M K C}
 set count 0
 foreach kinds [list $p1_kinds $p2_kinds] y0 [list $y_p1 $y_p2] dir {-1 1} x0 {4.9 7.4} row {1 2} {
     foreach kind $kinds k [lrange {0 1 2 3 4 5 6 7} 0 [expr {[llength $kinds] - 1}]] {
@@ -295,12 +318,12 @@ hline [expr {$x_pdac - 0.14}] 12.9 $y_g2
 via2 $x_pbias $y_g1
 via2 $x_pbias $y_g2
 via2 $x_pdac $y_g2
-rect nwell 1.9 [expr {$y_p2 - 3.095}] 42.9 [expr {$y_p1 + 3.095}]
+rect nwell 1.9 [expr {$y_p2 - 3.095}] 44.9 [expr {$y_p1 + 3.095}]
 
 # channel PA
-hline 7.0 [expr {$x_kcas + 0.14}] $t_kcas_p
+hline 11.8 [expr {$x_kcas + 0.14}] $t_kcas_p
 via2 $x_kcas $t_kcas_p
-hline 6.5 42.3 $t_cas
+hline 6.5 44.65 $t_cas
 hline 14.0 14.9 $t_dac
 pin IB_CAS metal2 6.5 [expr {$t_cas - 0.13}] 7.0 [expr {$t_cas + 0.13}]
 pin IB_DAC metal2 14.0 [expr {$t_dac - 0.13}] 14.5 [expr {$t_dac + 0.13}]
@@ -324,13 +347,14 @@ rect metal4 [expr {$x_vbl - 0.2}] [expr {$y_cap - 0.3}] [expr {$x_cvbl - 6.0}] [
 via3 $x_vbl $y_cap
 
 # Supplies
+rect metal1 0.2 [expr {$y_nk - 2.1}] [expr {$x_nk + 4.6}] [expr {$y_nk - 1.42}]
 rect metal1 0.2 [expr {$y_nc - 2.1}] [expr {[lindex $nc_x 4] + 4.6}] [expr {$y_nc - 1.42}]
 rect metal1 0.2 [expr {$y_nb - 2.05}] [row_x 6] [expr {$y_nb - 1.67}]
 rect metal1 0.2 [expr {$y_na + 1.67}] [expr {[row_x 7] + 2.3}] [expr {$y_na + 2.05}]
-pin VSSA metal1 0.2 [expr {$y_nc - 2.1}] 0.6 [expr {$y_na + 2.05}]
-rect metal1 4.4 [expr {$y_p2 - 3.1}] 44.6 [expr {$y_p2 - 2.715}]
-rect metal1 2.4 [expr {$y_p1 + 2.715}] 44.6 [expr {$y_p1 + 3.1}]
-pin VDDA metal1 44.0 [expr {$y_p2 - 3.1}] 44.6 [expr {$y_p1 + 3.1}]
+pin VSSA metal1 0.2 [expr {$y_nk - 2.1}] 0.6 [expr {$y_na + 2.05}]
+rect metal1 4.4 [expr {$y_p2 - 3.1}] 45.5 [expr {$y_p2 - 2.715}]
+rect metal1 2.4 [expr {$y_p1 + 2.715}] 45.5 [expr {$y_p1 + 3.1}]
+pin VDDA metal1 44.9 [expr {$y_p2 - 3.1}] 45.5 [expr {$y_p1 + 3.1}]
 
 # Write, then check
 # The GDS is written before the DRC run, because Magic's DRC loads its own
