@@ -60,8 +60,8 @@ Blocks
      - ``signoff/sintrim_trimdac.toml``
    * - ``sintrim_bias``
      - 46.98
-     - 40.80
-     - 57
+     - 47.60
+     - 59
      - ``signoff/sintrim_bias.toml``
    * - ``sintrim_preamp``
      - 49.37
@@ -140,11 +140,13 @@ Bias block
 
    ``$PYTHON_EXE layout/png.py build/gds/sintrim_bias.gds doc/sintrim_bias.png``
 
-From the bottom, the block holds a row of the five 15 nA stacks (the
-Krummenacher mirror pair with the Ikrum copy between them, then the ITRIM
-master and its copy), two rows of 50 nA stacks, and two rows of 10 nA PMOS
-units that face each other across their output channel. Each NMOS stack is
-its mirror device with its cascode above it. The 50 nA rows place each
+The block holds three rows of 15 nA stacks at the bottom, two rows of 50 nA
+stacks, and two rows of 10 nA PMOS units that face each other across their
+output channel. Each NMOS stack is its mirror device with its cascode above
+it. The three Krummenacher masters surround the Ikrum copy on three sides:
+two sit beside it in the row of five 15 nA stacks, which also holds the
+ITRIM master and its copy, and the third sits alone right under it. Its gate
+and cascode rails climb to that row on metal3. The 50 nA rows place each
 output pair symmetric about the row centre among the ten IREF masters:
 
 .. list-table::
@@ -157,15 +159,21 @@ output pair symmetric about the row centre among the ten IREF masters:
    * - Lower 50 nA
      - IREF, IREF, IREF, PBIAS feed, IREF, IREF, IREF
    * - Upper PMOS
-     - IB_CAS, PBIAS, IB_CAS, KCAS, PBIAS, IB_CAS, KCAS, PBIAS
+     - IB_CAS, KCAS, PBIAS, PBIAS, KCAS, IB_CAS, PBIAS, IB_CAS
    * - Lower PMOS
-     - PDAC, IB_DAC, PBIAS, IB_CAS, KCAS, PBIAS, IB_CAS
+     - PDAC, IB_DAC, IB_CAS, KCAS, PBIAS, PBIAS, KCAS, IB_CAS
+   * - 15 nA
+     - KGATE, IB_KRUM, KGATE, ITRIM, ITRIM copy
+   * - Lowest 15 nA
+     - KGATE, under IB_KRUM
 
-The two PMOS rows are offset by half a pitch. The VBL filter capacitor lies
+The two PMOS rows are offset by half a pitch. Each unit of the upper row and
+the unit opposite it about the centre of the two rows are of the same kind,
+so the four KCAS feed units share the centroid of the array, and only the
+PDAC pair and the two upper units at the right stand alone. The VBL filter capacitor lies
 over the 50 nA rows, with its bottom plate on VSSA. PDAC has no filter
 capacitor, because one to VSSA would turn a VDDA step into a DAC current
-step. The
-gate lines cross between rows on metal3 connectors at the left and right
+step. The gate lines cross between rows on metal3 connectors at the left and right
 edges.
 
 Preamplifier
