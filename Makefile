@@ -42,11 +42,14 @@ DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp
 UNDRAWN := sintrim_disc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(DRAWN:%=build/gds/%.gds)
+# The assembly reads whichever blocks are built, so it comes after them
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/sintrim_channel.gds
 	@echo "make layout: not drawn yet: $(UNDRAWN) (signoff/pending: layout, channel_layout)" >&2
 
 build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $<
+
+build/gds/sintrim_channel.gds: $(DRAWN:%=build/gds/%.gds) $(wildcard build/gds/sintrim_disc.gds)
 
 # Each drawn block through its own configuration
 drc lvs pex: layout
