@@ -96,6 +96,22 @@ proc place {block x y} {
 proc ax {block x} { global offset; return [expr {$x + [lindex $offset($block) 0]}] }
 proc ay {block y} { global offset; return [expr {$y + [lindex $offset($block) 1]}] }
 
+# Find a block's port in the channel, as its box
+proc port_box {block name} {
+    load $block
+    # findlabel leaves the box alone unless it starts inside the block
+    box values 0 0 0 0
+    findlabel $name
+    set b [box values]
+    load sintrim_channel
+    return [list [ax $block [lindex $b 0]] [ay $block [lindex $b 1]] \
+        [ax $block [lindex $b 2]] [ay $block [lindex $b 3]]]
+}
+proc port_y {block name} {
+    set b [port_box $block $name]
+    return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+}
+
 # Floorplan, bottom to top: discriminator, trim DAC, bias, preamplifier
 # The discriminator sits at the bottom, so that OUT leaves the channel as far
 # from IN as the pitch allows; IN stays on the preamplifier's own spine near
@@ -131,6 +147,19 @@ set col(IB_CAS) [ax sintrim_preamp 46.9]
 set col(IB_DISC) [ax sintrim_bias 22.0]
 set col(REF) [ax sintrim_trimdac 1.2]
 set y_pre_bottom [ay sintrim_preamp 0.0]
+
+# The nets that the discriminator takes drop onto its own lines, right
+# below their columns; without it they stop at its place.
+foreach net {PRE REF IB_DISC VDDA VSSA} {
+    set y_end($net) $y_disc_top
+}
+if {"sintrim_disc" in $blocks} {
+    set y_end(PRE) [port_y sintrim_disc INP]
+    set y_end(REF) [port_y sintrim_disc INN]
+    set y_end(IB_DISC) [port_y sintrim_disc IB_DISC]
+    set y_end(VDDA) [port_y sintrim_disc VDDA]
+    set y_end(VSSA) [port_y sintrim_disc VSSA]
+}
 
 # Join the bias to the preamplifier
 puts "wiring the bias"
@@ -180,7 +209,7 @@ vwire metal4 $col(VBL) $y_vbl_jog $spine_bottom(VBL)
 # Run the supplies from the preamplifier's spines down to the discriminator
 puts "wiring the supplies"
 foreach net {VSSA VDDA} {
-    vwire metal4 $col($net) $y_disc_top $spine_bottom($net)
+    vwire metal4 $col($net) $y_end($net) $spine_bottom($net)
 }
 stack 1 $col(VSSA) [ay sintrim_bias 26.66]
 stack 1 $col(VDDA) [ay sintrim_bias 40.8]
@@ -204,13 +233,23 @@ hwire metal2 $y_dac_dst [expr {$x_corridor - 0.13}] [ax sintrim_trimdac 1.0] 0.3
 # IB_DISC drops from its channel in the bias to the discriminator
 set y_disc [ay sintrim_bias 18.2]
 stack 2 $col(IB_DISC) $y_disc
-vwire metal4 $col(IB_DISC) $y_disc_top $y_disc
+vwire metal4 $col(IB_DISC) $y_end(IB_DISC) $y_disc
 
 # REF drops on metal3 below the trim DAC's own connector
-vwire metal3 $col(REF) $y_disc_top [ay sintrim_trimdac 11.6] 0.4
+vwire metal3 $col(REF) $y_end(REF) [ay sintrim_trimdac 11.6] 0.4
 
 # PRE drops from the bottom of the preamplifier's OUT spine
-vwire metal4 $col(PRE) $y_disc_top [ay sintrim_preamp 4.6]
+vwire metal4 $col(PRE) $y_end(PRE) [ay sintrim_preamp 4.6]
+
+# Tap the discriminator's lines: INP, INN and VDDA on metal2, IB_DISC and
+# VSSA on metal1
+if {"sintrim_disc" in $blocks} {
+    stack 2 $col(PRE) $y_end(PRE)
+    via2 $col(REF) $y_end(REF)
+    stack 1 $col(IB_DISC) $y_end(IB_DISC)
+    stack 2 $col(VDDA) $y_end(VDDA)
+    stack 1 $col(VSSA) $y_end(VSSA)
+}
 
 # Join AMPIN to IN over the preamplifier on metal5
 # AMPIN is the input device's gate; the channel joins it to IN here.
@@ -252,6 +291,9 @@ foreach bit {0 1 2 3} y_bit {11.6 10.4 9.2 8.0} x_end {34.2 35.2 36.2 37.2} {
     set y_trim [ay sintrim_trimdac $y_bit]
     hwire metal2 $y_trim [ax sintrim_trimdac $x_end] $x_right 0.3
     pin TRIM$bit metal2 [expr {$x_right - 0.5}] [expr {$y_trim - 0.15}] $x_right [expr {$y_trim + 0.15}]
+}
+if {"sintrim_disc" in $blocks} {
+    pin OUT metal2 {*}[port_box sintrim_disc OUT]
 }
 pin VBL metal3 [expr {$x_vbl - 0.21}] [ay sintrim_bias 30.0] [expr {$x_vbl + 0.21}] [ay sintrim_bias 31.0]
 foreach net {VDDA VSSA} {
