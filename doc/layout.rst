@@ -163,17 +163,20 @@ output pair symmetric about the row centre among the ten IREF masters:
    * - Lower PMOS
      - PDAC, IB_DAC, IB_CAS, KCAS, PBIAS, PBIAS, KCAS, IB_CAS
    * - 15 nA
-     - KGATE, IB_KRUM, KGATE, ITRIM, ITRIM copy
+     - KCAS master, IB_KRUM, KCAS master, ITRIM master, PDAC feed
    * - Lowest 15 nA
-     - KGATE, under IB_KRUM
+     - KCAS master, under IB_KRUM
 
-The two PMOS rows are offset by half a pitch. Each unit of the upper row and
-the unit opposite it about the centre of the two rows are of the same kind,
-so the four KCAS feed units share the centroid of the array, and only the
-PDAC pair and the two upper units at the right stand alone. The VBL filter capacitor lies
+Each unit of the upper PMOS row and the unit opposite it about the centre of
+the two rows are of the same kind, so the four KCAS feed units share the
+centroid of the array. Only the PDAC pair and the PBIAS and IB_CAS units
+opposite it are not paired.
+
+The two PMOS rows are offset by half a pitch. The VBL filter capacitor lies
 over the 50 nA rows, with its bottom plate on VSSA. PDAC has no filter
 capacitor, because one to VSSA would turn a VDDA step into a DAC current
-step. The gate lines cross between rows on metal3 connectors at the left and right
+step. The
+gate lines cross between rows on metal3 connectors at the left and right
 edges.
 
 Preamplifier
@@ -243,6 +246,118 @@ the schematic's 44 devices.
 Two rows facing each other are offset by 0.65 um, so that their strips
 never share a metal2 column, and rows back to back are 1.4 um apart for the
 n-well spacing.
+
+Channel assembly
+----------------
+
+.. figure:: sintrim_channel.png
+
+   ``$PYTHON_EXE layout/png.py build/gds/sintrim_channel.gds doc/sintrim_channel.png``
+
+``layout/sintrim_channel.tcl`` reads the blocks' GDS from ``build/gds/`` as
+they were written and places them as subcells, from the bottom: the
+discriminator, the trim DAC, the bias block and the preamplifier, 2 um
+apart. ``make layout`` builds the assembly after the blocks. A block whose
+GDS is not there yet is skipped, and the discriminator's place (40 um high)
+is kept free. The discriminator sits at the bottom, so that OUT leaves the
+channel about 250 um from IN, and the trim DAC and the bias block sit 1.35 um
+in from the left edge to leave a corridor for IB_DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks placed
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - trim DAC, bias, preamplifier
+     - 49.90
+     - 254.81
+     - 12715
+
+The wires between the blocks are drawn by the script. Each net that reaches
+the preamplifier rises on the metal4 track of its own spine, which is empty
+below that spine, so no wire crosses another on metal4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Route
+   * - PRE
+     - preamplifier OUT, discriminator INP
+     - metal4 down the OUT spine's track, past the bias and beside the trim DAC
+   * - REF
+     - trim DAC, discriminator INN
+     - metal3 down from the trim DAC's REF connector at the left edge
+   * - IB_IN, IB_CAS
+     - bias, preamplifier
+     - the bias's metal2 tracks run out to the spine tracks, then metal4 up
+   * - IB_KRUM, VBL
+     - bias, preamplifier
+     - metal3 across the bias's upper PMOS row, which holds no metal3, then
+       metal4 up
+   * - IB_DISC
+     - bias, discriminator
+     - metal4 down from the bias's channel
+   * - IB_DAC
+     - bias, trim DAC
+     - metal2 down the corridor at the left edge
+   * - VDDA, VSSA
+     - every block
+     - metal4 on the preamplifier's supply tracks down to the
+       discriminator, tapped on each block's own rails
+   * - IN
+     - preamplifier IN, AMPIN
+     - metal5 across the preamplifier at AMPIN's height
+
+IN has no wire of its own beyond that link, and its port is labelled on the
+preamplifier's IN spine. The discriminator's lines are tapped right below
+the columns of PRE, REF, IB_DISC, VDDA and VSSA, at the heights of its own
+ports, which the script reads from the discriminator's cell. Inner nets are
+labelled too, so that the flat extraction keeps the names PRE and REF that
+the benches probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - IN
+     - metal4
+     - the preamplifier's IN spine
+   * - INJ
+     - metal4
+     - top edge
+   * - VTH
+     - metal3
+     - the trim DAC's connector at the left edge
+   * - IREF, VBL
+     - metal3
+     - the bias's connectors at the left edge
+   * - ITRIM, TRIM0 to TRIM3
+     - metal2
+     - right edge
+   * - OUT
+     - metal2
+     - the discriminator's OUT pin at the right edge
+   * - VDDA, VSSA
+     - metal4
+     - the supply tracks between the bias and the preamplifier
+
+The assembly is checked by its own configuration:
+
+.. code-block:: sh
+
+   signoff run signoff/sintrim_channel.toml
+
+It runs DRC, LVS against ``spice/sintrim_channel.spice`` with the four
+block netlists, and the extraction with the coupling between blocks. The
+channel bench then runs on the flat extracted netlist at every corner, in
+place of the wrapper that it includes, and its row ``function`` allows no
+error. The configuration can pass only once the discriminator is drawn.
 
 Ports
 -----
