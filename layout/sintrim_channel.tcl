@@ -161,19 +161,13 @@ if {"sintrim_disc" in $blocks} {
     set y_end(VSSA) [port_y sintrim_disc VSSA]
 }
 
-# Join the bias to the preamplifier
-puts "wiring the bias"
-set bias_to_pre {
-    IB_CAS 46.9 7.725
-    IB_IN 46.1 19.785
-    IB_KRUM 45.3 36.465
-    VBL 38.1 121.425
-    VDDA 36.5 20.445
-    VSSA 35.7 7.065
-}
-foreach {net x_spine y_spine} $bias_to_pre {
+# Lowest ends of the preamplifier's spines, where the columns join them
+foreach {net y_spine} {IB_CAS 7.725 IB_IN 19.785 IB_KRUM 36.465 VBL 121.425 VDDA 20.445 VSSA 7.065} {
     set spine_bottom($net) [ay sintrim_preamp [expr {$y_spine + 0.2}]]
 }
+
+# Join the bias to the preamplifier
+puts "wiring the bias"
 
 # IB_CAS and IB_IN run out along their own channels to their columns
 set y_cas [ay sintrim_bias 35.1]
