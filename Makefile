@@ -37,19 +37,19 @@ signoff:
 crossings:
 	tclsh scripts/crossings.tcl
 
-# Drawn blocks; the others are still schematics
-DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp
-UNDRAWN := sintrim_disc
+# Drawn blocks
+DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp sintrim_disc
+UNDRAWN :=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The assembly reads whichever blocks are built, so it comes after them
 layout: $(DRAWN:%=build/gds/%.gds) build/gds/sintrim_channel.gds
-	@echo "make layout: not drawn yet: $(UNDRAWN) (signoff/pending: layout, channel_layout)" >&2
+	$(if $(UNDRAWN),@echo "make layout: not drawn yet: $(UNDRAWN)" >&2)
 
 build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $<
 
-build/gds/sintrim_channel.gds: $(DRAWN:%=build/gds/%.gds) $(wildcard build/gds/sintrim_disc.gds)
+build/gds/sintrim_channel.gds: $(DRAWN:%=build/gds/%.gds)
 
 # Each drawn block through its own configuration
 drc lvs pex: layout
@@ -57,7 +57,7 @@ drc lvs pex: layout
 		echo "== $$block: $@"; \
 		signoff run signoff/$$block.toml --only $@ || exit 1; \
 	done
-	@echo "make $@: not drawn yet: $(UNDRAWN)" >&2
+	$(if $(UNDRAWN),@echo "make $@: not drawn yet: $(UNDRAWN)" >&2)
 
 model:
 	@echo "make model: the Verilog-A model is not written yet (signoff/pending: model, sintrim:spec:model_tot)" >&2

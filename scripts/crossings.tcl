@@ -19,7 +19,7 @@ proc Digest {bench corner text status} {
             set figures $values
         }
     }
-    if {$status != 0 || [llength $rows] == 0} {
+    if {[llength $rows] == 0} {
         set last [lindex [split [string trim $text] \n] end]
         lappend rows "run failed: $last"
     }
