@@ -380,23 +380,23 @@ Channel assembly
 ``layout/sintrim_channel.tcl`` reads the blocks' GDS from ``build/gds/`` as
 they were written and places them as subcells, from the bottom: the
 discriminator, the trim DAC, the bias block and the preamplifier, 2 um
-apart. ``make layout`` builds the assembly after the blocks. A block whose
-GDS is not there yet is skipped, and the discriminator's place (40 um high)
-is kept free. The discriminator sits at the bottom, so that OUT leaves the
-channel about 250 um from IN, and the trim DAC and the bias block sit 1.35 um
-in from the left edge to leave a corridor for IB_DAC.
+apart. ``make layout`` builds the assembly after the blocks. The
+discriminator sits at the bottom, so that OUT leaves the channel about
+250 um from IN, and the trim DAC and the bias block sit 1.35 um in from the
+left edge to leave a corridor for IB_DAC. The assembly fills the 50 um pitch
+exactly, because the discriminator is 50 um wide.
 
 .. list-table::
    :header-rows: 1
 
-   * - Blocks placed
+   * - Cell
      - Width (um)
      - Height (um)
      - Area (um2)
-   * - trim DAC, bias, preamplifier
-     - 49.90
-     - 254.81
-     - 12715
+   * - ``sintrim_channel``
+     - 50.00
+     - 314.27
+     - 15714
 
 The wires between the blocks are drawn by the script. Each net that reaches
 the preamplifier rises on the metal4 track of its own spine, which is empty
@@ -480,7 +480,30 @@ It runs DRC, LVS against ``spice/sintrim_channel.spice`` with the four
 block netlists, and the extraction with the coupling between blocks. The
 channel bench then runs on the flat extracted netlist at every corner, in
 place of the wrapper that it includes, and its row ``function`` allows no
-error. The configuration can pass only once the discriminator is drawn.
+error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Channel bench errors, extracted assembly
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - OUT width at 16000 e- (ns, printed)
+     -
+     - 752
+     - 747
+     - 764
+
+The extraction holds no coupling from OUT, REF, VTH or the TRIM lines to IN.
+IN couples 2.58 fF to PRE, against 2.14 fF (IN and AMPIN) in the
+preamplifier alone, and the rest of that step comes from the metal5 link.
 
 Ports
 -----
