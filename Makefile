@@ -42,11 +42,14 @@ DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp sintrim_disc
 UNDRAWN :=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(DRAWN:%=build/gds/%.gds)
+# The assembly reads whichever blocks are built, so it comes after them
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/sintrim_channel.gds
 	$(if $(UNDRAWN),@echo "make layout: not drawn yet: $(UNDRAWN)" >&2)
 
 build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $<
+
+build/gds/sintrim_channel.gds: $(DRAWN:%=build/gds/%.gds)
 
 # Each drawn block through its own configuration
 drc lvs pex: layout
