@@ -51,9 +51,9 @@ build/gds/%.gds: layout/%.tcl
 
 build/gds/sintrim_channel.gds: $(DRAWN:%=build/gds/%.gds)
 
-# Each drawn block through its own configuration
+# Each drawn block and the assembly through their own configurations
 drc lvs pex: layout
-	@for block in $(DRAWN); do \
+	@for block in $(DRAWN) sintrim_channel; do \
 		echo "== $$block: $@"; \
 		signoff run signoff/$$block.toml --only $@ || exit 1; \
 	done

@@ -114,8 +114,9 @@ row whose covering part is not built yet says so, and the part is listed in
      - The assembled channel gets its own kind analog configuration with DRC,
        LVS and extraction with coupling, and the channel bench runs on that
        netlist at every corner.
-     - Not built yet: the layout does not exist. The rule is in
-       ``signoff/pending`` under ``channel_layout``.
+     - ``signoff/sintrim_channel.toml``: DRC, LVS against the wrapper and
+       the four blocks, flat extraction with coupling, and the channel bench
+       on that netlist at every corner (row ``function``).
    * - C2
      - Start-up measured against PRE's final value in the same run passes a
        channel that is still deaf or stuck.

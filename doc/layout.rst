@@ -5,9 +5,8 @@ Each block of the channel is drawn by one Magic Tcl script under
 ``layout/``. The script places the PDK's own generated devices
 (``magic::gencell sky130::...``), each with its own guard ring, and wires
 them with metal that it draws itself. Every port is labelled on metal in the
-top cell. The trim DAC, the bias block and the preamplifier are drawn. The
-discriminator is still a schematic, and the assembly of the four blocks
-into the 50 um pitch is not built yet.
+top cell. All four blocks are drawn, and ``layout/sintrim_channel.tcl``
+assembles them into the 50 um pitch.
 
 Building and checking
 ---------------------
