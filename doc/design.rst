@@ -1,10 +1,8 @@
 Channel design
 ==============
 
-This page describes the first cut of the channel as it is built, and where it
-departs from the block plan. The figures it quotes come from single runs at
-the typical corner on the schematic, named beside each one; the signed-off
-figures are in the README's results table.
+This page describes the channel as it is built, and where it departs from
+the block plan. The signed-off figures are in the README's results table.
 
 Signal path
 -----------
@@ -16,19 +14,29 @@ PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 (about 0.51 V at tt, 0.45 to 0.57 V over the corners).
 
 The discriminator compares PRE with REF, which the trim DAC holds at
-VTH - code x I_LSB x 100 kOhm. OUT drives the ToT register
+VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (96 um by 0.5 um a side,
+1.2 uA of tail) is loaded by about 0.7 MOhm of poly a side, for a gain near
+8 that stays linear at rest. A small PMOS pair into an NMOS mirror turns A
+and B into one swing at Z, which rests near VSSA, and two inverters drive
+OUT. The block draws about 1.9 uA. The note "Discriminator first stage
+saturating at rest" explains why the first cut's diode-loaded stage was too
+slow, and "Discriminator loads on high-resistance poly" why the loads are 0.7 MOhm. OUT drives
+the ToT register
 (``sky130_fd_sc_hd__dfxtp_1`` at 40 MHz) and the hit latch
 (``sky130_fd_sc_hd__dfrtp_1``).
 
 Krummenacher feedback
 ---------------------
 
-The pair is NMOS, with its tail sinking Ikrum (15 nA by default) and its
+The pair is NMOS, with its tail sinking Ikrum (13.3 nA by default) and its
 reference gate on VBL. The device on VBL sinks current from IN, and the device
 on PRE drives a PMOS diode whose copy sources current into IN. The diode's
 gate is held by 1 pF, so during a pulse the copy keeps its quiescent Ikrum/2
 while the pair's IN side turns off, and PRE returns at about Ikrum/2 into Cf.
-At rest the copy supplies the sensor's leakage.
+At rest the copy supplies the sensor's leakage. While a large overload
+saturates the pair, a clamp feeds KD about Ikrum/2, so that the filter is not
+pushed and the baseline recovers within about 8 us after 100 ke- (note
+"Recovery after an overload").
 
 Two things set the pair's size. Its offset counts fully in the threshold
 spread, and its channel charge couples PRE into IN through the common source.
@@ -43,7 +51,13 @@ Every bias crosses blocks as a current and each block mirrors its own, with
 ratios counted in identical unit devices because the kit's models are binned.
 The fold source copies IB_IN 18 times, so its gate, the output sink's gate
 and the Krummenacher tail's gate are low-pass filtered below the shaping band.
-The note "Bias noise through the fold mirror" gives the figures.
+The note "Bias noise through the fold mirror" gives the figures. Every gate
+filter is referenced to its device's source rail: FOLDG's and KD's are PMOS
+capacitors in accumulation to VDDA, the output sink's is a poly resistor and
+an NMOS capacitor to VSSA, and PDAC has none. A start-up circuit pulls FOLDG
+and KD down while VDDA ramps, until the fold source and the leakage mirror
+both conduct (notes "Supply step through the gate filters" and "Start-up held
+back by the input node").
 
 Trim DAC
 --------
@@ -78,13 +92,13 @@ Changes from the block plan
        lowered the pulsed gain more than the noise (noise bench at ff_hot).
    * - Bias lines
      - not fixed
-     - IB_IN and IB_DISC 100 nA sunk, IB_CAS 50 nA sourced, IB_KRUM 15 nA
+     - IB_IN and IB_DISC 100 nA sunk, IB_CAS 50 nA sourced, IB_KRUM 13.3 nA
        sunk, IB_DAC a 1:1 copy of ITRIM sourced.
    * - Trim DAC units
      - not fixed
      - 4 um2 each, so the DAC's gate line charges from 9.6 nA within the
-       start-up time. Each pixel's code is chosen from its own measured
-       steps.
+       start-up time. Each pixel's code is chosen from its own DC thresholds,
+       so step mismatch costs little.
    * - Leakage bench
      - plain deck
      - a Tcl command bench, because its bisection is the same tested code as
@@ -95,16 +109,34 @@ Benches
 
 The plain decks share ``benches/sources.spice`` (supplies, references through
 their source impedances, the sensor, the injection step, the clock and both
-flip-flops) and ``benches/set_threshold.spice``, which reads Cinj, measures
-the pulsed gain at 2000 e- and puts the threshold 1000 e- above the DC trip at
-code 8. The trip is found from a falling ramp of VTH at 1 mV/us, because a DC
-sweep of the whole channel converges slowly.
+flip-flops) and ``benches/set_threshold.spice``. That file reads Cinj from a
+copy of the injection MIM at its drawn size, finds the DC trip at code 8 from
+a falling ramp of VTH at 1 mV/us, measures the pulsed gain at 2000 e- with VTH
+8 mV above the trip, and puts the threshold 1000 e- above the trip. The gain
+is taken near the threshold because the discriminator's input pair loads PRE
+less when it is switched hard, by about 14 % at tt.
 
-The trim bench runs two ngspice processes for each sample. The first, on the
-mismatch-free netlist, sets ITRIM for a step of 150 e- and VTH so that the
-pulsed threshold at code 8 is 925 e-, half a step below 1000 e-. The second,
-on the sample, measures the DAC's drop at every code, the DC trip at code 8
-and the pulsed threshold at code 8 by a 6-step bisection. It predicts every
-code's threshold from the pulsed one and the drops, chooses the code nearest
-1000 e-, and bisects again there. A pixel that fires at rest gets a negative
-threshold, found with holes.
+The estimated wire loads between blocks are in ``benches/wire_loads.spice``,
+which only ``signoff/sintrim.toml`` includes. It reaches the wrapper's inner
+nets by their flattened names (``xch.pre``), so the wrapper itself holds the
+four blocks only and serves as the assembly's LVS reference.
+
+The trim bench runs two ngspice processes for each sample.
+
+1. On the mismatch-free netlist it measures the DAC's drops at codes 0, 8
+   and 15 and the DC trip at code 8, takes the gain with VTH just above the
+   trip, and scales ITRIM for a DC step of 150 e-. It then puts VTH 1000 e-
+   above the trip and bisects the pulsed threshold. The difference between
+   the two is the channel's pulsed-minus-DC offset, so the DC target, the DC
+   threshold at which the pulsed one is 1000 e-, is 1000 e- less that offset.
+   VTH is lowered until code 8 sits half a step below 1000 e-.
+2. On the sample, at the same ITRIM and VTH, it measures the DAC's drop at
+   every code, the DC trip at code 8 and the gain, and computes every code's
+   DC threshold. The code whose DC threshold lies nearest the DC target is
+   chosen. The pulsed thresholds at code 8 (before trim) and at the chosen
+   code (after trim) are bisected in 4 halvings on 50 e- about their DC
+   prediction, in 0.3 us windows.
+
+A pixel that fires at rest gets a negative threshold, found with holes. The
+bench prints the DC threshold and the pulsed-minus-DC offset at the chosen
+code, whether the code is at 0 or 15, and its own CPU time.
