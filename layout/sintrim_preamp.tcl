@@ -11,41 +11,8 @@ units microns
 snap internal
 drc off
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# Via1 centred on (x, y); the lower metal is stretched along dir (h or v)
-proc via1 {x y {dir h}} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    }
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.2 0 0 0 c $layer
-    port make
-}
+# Load the shared drawing procs
+source [file join [file dirname [info script]] common.tcl]
 
 # Read the rectangles of a generated cell, in microns of its own frame
 # Magic gives no list of a cell's paint, so the cell is saved and its file read.
@@ -607,24 +574,5 @@ dict for {net ys} $spine_y {
     }
 }
 
-# Write, then check
-# The GDS is written before the DRC run, because Magic's DRC loads its own
-# CIF style and a later write would lose the resistor implant (86/20).
-select top cell
-set bbox [select bbox]
-puts [format "size %.2f x %.2f um" [expr {[lindex $bbox 2] - [lindex $bbox 0]}] [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
-gds write $gds_dir/$cell.gds
-puts "wrote $gds_dir/$cell.gds"
-drc style drc(full)
-drc euclidean on
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc: $errors errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lrange $boxes 0 3]"
-    }
-}
+write_and_check $cell $gds_dir
 quit -noprompt
