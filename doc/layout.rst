@@ -5,8 +5,10 @@ Each block of the channel is drawn by one Magic Tcl script under
 ``layout/``. The script places the PDK's own generated devices
 (``magic::gencell sky130::...``), each with its own guard ring, and wires
 them with metal that it draws itself. Every port is labelled on metal in the
-top cell. All four blocks are drawn, and ``layout/sintrim_channel.tcl``
-assembles them into the 50 um pitch.
+top cell. The procs that place a device, draw a rectangle, a via or a pin,
+and write the GDS before Magic's DRC run are shared in ``layout/common.tcl``.
+All four blocks are drawn, and ``layout/sintrim_channel.tcl`` assembles them
+into the 50 um pitch.
 
 Building and checking
 ---------------------
