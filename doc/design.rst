@@ -15,10 +15,10 @@ PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 
 The discriminator compares PRE with REF, which the trim DAC holds at
 VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (96 um by 0.5 um a side,
-1.2 uA of tail) is loaded by about 0.7 MOhm of poly a side, for a gain near
-8 that stays linear at rest. A small PMOS pair into an NMOS mirror turns A
+1.2 uA of tail) is loaded by about 0.7 MOhm of poly a side, so the first
+stage stays linear at rest. A small PMOS pair into an NMOS mirror turns A
 and B into one swing at Z, which rests near VSSA, and two inverters drive
-OUT. The block draws about 1.9 uA. The note "Discriminator first stage
+OUT. The block draws 1.88 uA at tt (its own bench on the schematic). The note "Discriminator first stage
 saturating at rest" explains why the first cut's diode-loaded stage was too
 slow, and "Discriminator loads on high-resistance poly" why the loads are 0.7 MOhm. OUT drives
 the ToT register
@@ -114,7 +114,9 @@ copy of the injection MIM at its drawn size, finds the DC trip at code 8 from
 a falling ramp of VTH at 1 mV/us, measures the pulsed gain at 2000 e- with VTH
 8 mV above the trip, and puts the threshold 1000 e- above the trip. The gain
 is taken near the threshold because the discriminator's input pair loads PRE
-less when it is switched hard, by about 14 % at tt.
+less when it is switched hard (6.99 against 8.15 uV/e- at tt in the runs of
+the discriminator's rebuild, note "Discriminator first stage saturating at
+rest").
 
 The estimated wire loads between blocks are in ``benches/wire_loads.spice``,
 which only ``signoff/sintrim.toml`` includes. It reaches the wrapper's inner

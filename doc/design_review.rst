@@ -213,7 +213,8 @@ row are in the README's results table, from the sign-off run named there.
      - minor
      - Every budget is in the measured pulsed gain. The gain is now taken
        with VTH near its setting, because the discriminator's pair loads
-       PRE less when it is switched hard (about 14 % at tt).
+       PRE less when it is switched hard (about 14 % at tt, note
+       "Discriminator first stage saturating at rest").
      - The trim bench prints ``gain_uv_per_e`` for every sample.
    * - R20
      - R16's fix removed no run, so a sample still needed about 95 s.

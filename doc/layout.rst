@@ -543,9 +543,11 @@ Ports
 Results
 -------
 
-All three blocks pass DRC (the kit's KLayout deck and Magic's full rules)
-and LVS, and each configuration ends with SIGNOFF PASS. Each has one row of its own
-on the extracted block alone, at the nominal setting and without mismatch.
+Every block and the assembled channel pass DRC (the kit's KLayout deck and
+Magic's full rules) and LVS, and each configuration ends with SIGNOFF PASS in
+the sign-off run of commit 4dfa6a3 on a clean clone. Each block has one row
+of its own on the extracted block alone, at the nominal setting and without
+mismatch. The figures below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -560,60 +562,55 @@ on the extracted block alone, at the nominal setting and without mismatch.
      - 0.0016
      - 0.0019
      - 0.0013
-   * - Trim DAC full scale, code 0 to 15 (mV, printed)
-     -
-     - 14.78
-     - 15.84
-     - 13.41
    * - Bias copies against their ratios to IREF and ITRIM (%)
      - at most 5
      - 0.71
-     - 1.36
+     - 1.29
      - 1.18
    * - Preamplifier pulsed gain at 2000 e- (uV/e-)
      - 5.5 to 10
      - 7.08
      - 6.22
      - 8.05
-
-The DAC row holds the DNL to half an LSB, so that every step lies between
-0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
-IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
-block that it feeds, with 0.2, 0.2, 0.1 and 0.03 times IREF and with ITRIM.
-The preamplifier row injects 2000 e- through the block's own Cinj, with
-ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
-7.9 uV/e-, and the schematic gives 7.74, 6.72 and 8.89 uV/e- on this bench,
-so the wiring costs the gain 7 to 10 %. No row is run with mismatch, so each
-checks the drawn connections and the systematic errors, not the matching.
-
-The channel rows that name the preamplifier are simulated on its extraction
-in ``signoff/sintrim.toml``, with the discriminator still a schematic:
+   * - Discriminator delay on a 0.3 mV/ns ramp (ns)
+     - at most 75
+     - 63.8
+     - 63.3
+     - 65.6
+   * - Assembled channel, errors into the flip-flops
+     - 0
+     - 0
+     - 0
+     - 0
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Phase margin (degrees)
-     - at least 55
-     - 71.2
-     - 71.5
-     - 71.7
-   * - ENC (e-)
-     - at most 200
-     - 169
-     - 165
-     - 173
-   * - Time over threshold at 16000 e- (us)
-     - 0.4 to 1.0
-     - 0.653
-     -
-     -
+   * - Cell
+     - Area (um2)
+   * - ``sintrim_trimdac``
+     - 1654
+   * - ``sintrim_bias``
+     - 2236
+   * - ``sintrim_disc``
+     - 2968.5
+   * - ``sintrim_preamp``
+     - 7777.5
+   * - ``sintrim_channel``, 50.0 um by 314.3 um
+     - 15714
 
-The channel bench at tt has no functional error.
+The DAC row holds the DNL to half an LSB, so that every step lies between
+0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
+IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
+block that it feeds, with 0.2, 0.2, 0.1 and 1/37.5 times IREF and with
+ITRIM. The preamplifier row injects 2000 e- through the block's own Cinj,
+with ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
+7.9 uV/e-. The discriminator row guards its drawn speed and was set from the
+measured layout, not from the walk budget. No row is run with mismatch, so
+each checks the drawn connections and the systematic errors, not the
+matching. The channel rows of the specification are simulated on the four
+extracted blocks in ``signoff/sintrim.toml``, and their figures are in the
+README.
 
 Planted fault
 -------------

@@ -6,7 +6,7 @@ feedback turns the sensor charge into a pulse whose trailing edge falls at a
 constant current, a continuous-time discriminator gives time over threshold
 (ToT) at its output, and a 4-bit current DAC in the discriminator's reference
 branch trims each pixel's threshold. The trim brings the threshold dispersion
-at 1000 e- from about 400 e- rms to the specification's 60 e- rms or less.
+at 1000 e- from about 300 e- rms to the specification's 60 e- rms or less.
 
 ```
             INJ --| |-- Cinj 10 fF                    VTH -- R 100k --+-- REF
@@ -17,35 +17,49 @@ at 1000 e- from about 400 e- rms to the specification's 60 e- rms or less.
  IREF, ITRIM --[ bias ]-- IB_* currents to every block, VBL to the preamp
 ```
 
-This first cut is a schematic. Every block is hand-written SPICE on the kit's
-devices, with junction areas and estimated wire loads; nothing is drawn yet.
+Every block is hand-written SPICE on the kit's devices and is drawn by a
+Magic Tcl script from the kit's own device generators. The four blocks are
+stacked into a channel 50.0 um wide and 314.3 um high. Every row below is
+simulated on the blocks' extracted layouts.
 
 ## Results
 
-Figures are from the schematic (no layout is extracted yet), from the
-signoff run of this landing's sources (`signoff run signoff/sintrim.toml`,
-fixed seeds 1 to 30), which leaves them in
-`build/signoff/sintrim/spec/values.csv`. Charges are those delivered through
-the run's own Cinj.
+Figures come from the sign-off run of commit 4dfa6a3 on a clean clone
+(`.ci/run`, fixed seeds 1 to 30), which leaves them in
+`build/signoff/NAME/spec/values.csv`. The four blocks are extracted from
+their layouts in every row; the wrapper, its estimated wire loads between
+blocks and the two flip-flops are netlists. Charges are those delivered
+through the run's own Cinj.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 156 | 412 | 127 | missed |
-| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 568 | 712 | 471 | stretch |
-| ENC at 100 fF | at most 200 e- | 169 | 165 | 173 | met, schematic only |
-| ToT at 16000 e- | 0.4 to 1.0 us | 0.663 | 0.689 | 0.656 | met |
+| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 51.0 | 42.6 | 53.2 | met |
+| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 293 | 336 | 261 | stretch |
+| ENC at 100 fF | at most 200 e- | 183.8 | 175.3 | 191.5 | met |
+| ToT at 16000 e- | 0.4 to 1.0 us | 0.741 | 0.736 | 0.752 | met |
 | Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 1.8 | 2.9 | 1.8 | met |
-| Preamplifier phase margin | at least 55 deg | 62.8 | 66.2 | 59.0 | met, schematic only |
-| Settling after a supply ramp | at most 100 us | 52 | 59 | 80 | met |
-| Power, idle | at most 10 uW | 7.32 | | | met |
+| Preamplifier phase margin | at least 55 deg | 69.5 | 70.0 | 70.1 | met |
+| Settling after a supply ramp | at most 100 us | 97.8 | 94.9 | 98.6 | met |
+| Power, idle | at most 10 uW | 8.39 | | | met |
 | Whole channel errors into the flip-flops | 0 | 0 | 0 | 0 | met |
-| Time walk, 3000 e- against 16000 e- | at most 25 ns | 59 | 57 | 62 | missed (stretch) |
+| False hits after a 10 mV step of VDDA (own row) | 0 | 0 | 0 | 0 | met |
+| Time walk, 3000 e- against 16000 e- | at most 25 ns | 47.3 | 45.3 | 50.1 | missed (stretch) |
+| Assembled channel, extracted flat, errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 
-The ENC and phase margin rows are specified on the extracted layout; these
-figures are the schematic's. The trim controller, the model and their rows
-are not built yet.
+A 30-sample sigma scatters by about 13 %, so the dispersion after trim
+passes with 95 % confidence only at 49.5 e- or less, which ss_cold reaches
+and tt and ff_hot do not. `signoff` labels the deck rows "schematic" in its
+table because the two kit flip-flops have no layout; the blocks in those
+runs are their Magic extractions. A trim sample took 21 to 38 s of CPU, and
+the whole CI run 669 s on 8 cores. Start-up misses at two crossings of the
+ranges (the crossings page).
 
-Rows not met and parts not built yet are listed, with their reasons, in
+Each drawn block and the assembled channel have their own configuration
+(`signoff/sintrim_BLOCK.toml`, `signoff/sintrim_channel.toml`) with DRC,
+LVS, extraction and one row of their own; see the layout guide.
+
+The trim controller, the model and their rows are not built yet. Rows not
+met and parts not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
 
 ## Use
@@ -66,23 +80,30 @@ Other targets:
 | `make sim CORNER=ss TEMP=-20 VDD=1.62` | The whole channel at one condition. `ss` and `ff` take the slow and fast resistor and capacitor corners with them. |
 | `make trim SEED=7` | One mismatch sample's trim, printed. signoff draws the seeds 1 to SEED as in a sign-off run. |
 | `make signoff` | The whole sign-off run. |
-| `make layout`, `make drc lvs pex`, `make model` | Stop with a message: these parts are not built yet. |
+| `make layout` | Writes every block's GDS and the assembled channel's into `build/gds/` from the scripts in `layout/`. |
+| `make drc lvs pex` | Runs that check on every block and on the assembly through their own configurations. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst`. It takes about 15 minutes with two runs at a time and is not part of CI. |
+| `make model` | Stops with a message: the model is not built yet. |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`). It runs the benches in `signoff/sintrim.toml` at the
-corners of `signoff/sintrim.limits.toml` and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+(`signoff help`), and Magic, netgen and KLayout, which signoff calls for the
+layouts. `signoff/sintrim.toml` runs the benches at the corners of
+`signoff/sintrim.limits.toml` and holds each figure to the specification;
+each `signoff/sintrim_*.toml` checks one drawn block or the assembly. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`. CI (`.ci/run`) builds the
+layouts, runs `make test` and then `signoff run` on every configuration.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, and the channel wrapper `sintrim_channel.spice` |
+| `layout/` | One Magic Tcl script a block, the assembly, their shared procs and the picture script |
 | `benches/` | ngspice decks and the Tcl trim and leakage benches |
 | `scripts/` | Measurement scripts in Tcl |
 | `tests/` | Tests of the scripts, and `tests/faults/` with the planted faults |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design review and the notes on design failures |
+| `doc/` | The design page, the layout guide, the design review, the crossings and the notes on design failures |
