@@ -56,7 +56,9 @@ proc pin {name layer x1 y1 x2 y2} {
 proc write_and_check {cell gds_dir} {
     select top cell
     set bbox [select bbox]
-    puts [format "size %.2f x %.2f um" [expr {[lindex $bbox 2] - [lindex $bbox 0]}] [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    puts [format "size %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
     file mkdir $gds_dir
     gds write $gds_dir/$cell.gds
     puts "wrote $gds_dir/$cell.gds"

@@ -21,29 +21,8 @@ units microns
 snap internal
 drc off
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
+# Load the shared drawing procs
+source [file join [file dirname [info script]] common.tcl]
 
 proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
@@ -64,12 +43,6 @@ proc vwire {layer x y1 y2 {w 0.33}} {
 }
 proc hwire {layer y x1 x2 {w 0.26}} {
     rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.2 0 0 0 c $layer
-    port make
 }
 
 proc name_net {name layer x1 y1 x2 y2} {
@@ -295,25 +268,5 @@ foreach net {VDDA VSSA} {
     pin $net metal4 [expr {$col($net) - 0.165}] $y_supply [expr {$col($net) + 0.165}] [expr {$y_supply + 0.5}]
 }
 
-# Write, then check
-select top cell
-set bbox [select bbox]
-set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-puts [format "size %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-file mkdir $gds_dir
-gds write $gds_dir/$cell.gds
-puts "wrote $gds_dir/$cell.gds"
-drc style drc(full)
-drc euclidean on
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc: $errors errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lindex $boxes 0]"
-    }
-}
+write_and_check $cell $gds_dir
 quit -noprompt
