@@ -24,8 +24,7 @@ proc Main {} {
     set_code session $code [dict get $rest dvdd]
     set drop [lindex [drops session [dict get $rest dvdd] $code] 0]
     set trip [dc_trip session [expr {[dict get $rest pre] + $drop}] $vdd]
-    set_vth session [expr {$trip + 0.008}]
-    set gain [gain session $cinj]
+    set gain [gain_near_trip session $cinj $trip]
     set_vth session [expr {$trip + $targetElectrons * $gain}]
 
     # bisect the threshold without and with leakage, 8 steps on 300 e-

@@ -56,9 +56,7 @@ proc Main {} {
     set trip [dc_trip session [expr {[dict get $rest pre] + $referenceDrop}] $vdd \
         $nominalSpan $tripRate]
 
-    # take the gain with VTH 8 mV above the trip, near its setting
-    set_vth session [expr {$trip + 0.008}]
-    set gain [gain session $cinj]
+    set gain [gain_near_trip session $cinj $trip]
 
     # scale ITRIM; the trip moves with code 8's drop, because REF's trip level stays put
     set scale [expr {$stepElectrons / ([step_electrons [list $first $last] $gain] / 15)}]
@@ -90,8 +88,7 @@ proc Main {} {
     set_code session $referenceCode $dvdd
     set trip [dc_trip session [expr {[dict get $rest pre] + [lindex $codeDrops $referenceCode]}] $vdd \
         $sampleSpan $tripRate]
-    set_vth session [expr {$trip + 0.008}]
-    set gain [gain session $cinj]
+    set gain [gain_near_trip session $cinj $trip]
     set_vth session $vth
     set dcThresholds [dc_thresholds $vth $trip $referenceCode $codeDrops $gain]
 

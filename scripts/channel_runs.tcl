@@ -10,7 +10,8 @@ source [file join $sintrim::channel::scripts spice_session.tcl]
 namespace eval sintrim::channel {
     namespace export write_deck nominal_header injection_mim rest set_code set_vth \
         set_itrim set_leakage step_volts inject gain drops dc_trip fired fires threshold \
-        predicted_thresholds dc_thresholds step_electrons cpu_seconds need figure
+        predicted_thresholds dc_thresholds gain_near_trip step_electrons cpu_seconds need \
+        figure
     namespace import ::sintrim::measure::*
     variable electron 1.602176634e-19
     variable injectAt 50e-9
@@ -277,7 +278,7 @@ proc sintrim::channel::Trial {session cinj vdd electrons} {
     fires session $cinj $vdd $electrons
 }
 
-# Thresholds at every code from the DAC's drops, referred to a pulsed one
+# Thresholds at every code from the DAC's drops, referred to the threshold at one code
 proc sintrim::channel::predicted_thresholds {pulsed referenceCode drops gainVoltsPerElectron} {
     if {$gainVoltsPerElectron <= 0} {
         error "gain must be positive, got $gainVoltsPerElectron"
@@ -308,15 +309,17 @@ proc sintrim::channel::dc_thresholds {vth trip tripCode drops gainVoltsPerElectr
     if {$gainVoltsPerElectron <= 0} {
         error "gain must be positive, got $gainVoltsPerElectron"
     }
-    if {$tripCode < 0 || $tripCode >= [llength $drops]} {
-        error "trip code $tripCode has no drop"
-    }
-    set reference [lindex $drops $tripCode]
-    set result {}
-    foreach drop $drops {
-        lappend result [expr {($vth - $trip + $reference - $drop) / $gainVoltsPerElectron}]
-    }
-    return $result
+    predicted_thresholds [expr {($vth - $trip) / $gainVoltsPerElectron}] $tripCode $drops \
+        $gainVoltsPerElectron
+}
+
+# Pulsed gain with VTH 8 mV above the DC trip, near its setting
+# The discriminator's pair loads PRE less when it is switched hard, so the gain
+# is taken with the threshold in place. VTH is left there.
+proc sintrim::channel::gain_near_trip {sessionVariable cinj trip} {
+    upvar 1 $sessionVariable session
+    set_vth session [expr {$trip + 0.008}]
+    gain session $cinj
 }
 
 # CPU seconds of this process and of its ended children
