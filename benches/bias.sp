@@ -43,8 +43,8 @@ let itrim_na = 9.6
 let ratio_in = in_na / (0.2 * iref_na)
 let ratio_disc = disc_na / (0.2 * iref_na)
 let ratio_cas = cas_na / (0.1 * iref_na)
-* Ikrum is IREF x 1/10 x 4/5 x 1/3
-let ratio_krum = krum_na / (iref_na / 37.5)
+* Ikrum is IREF x 1/10 x 4/5 x 2/5
+let ratio_krum = krum_na / (iref_na / 31.25)
 let ratio_dac = dac_na / itrim_na
 let errors = vector(5)
 let errors[0] = abs(ratio_in - 1) * 100

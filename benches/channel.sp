@@ -1,6 +1,11 @@
 sintrim whole channel into the ToT register and the hit latch
 .include benches/channel_env.spice
 .include benches/set_threshold.spice
+
+* Gear integration: the trapezoidal rule rang point to point on the flip-flops'
+* small output nodes and lost the hit latch's state at OUT's slow fall
+* (note "Hit latch lost to integration ringing")
+.options method=gear
 .control
 
 * inject each charge from rest, with the clock running

@@ -8,13 +8,13 @@ Signal path
 -----------
 
 A hit brings electrons to IN. The preamplifier's input device is an NMOS of
-20 um by 0.3 um at 1.5 uA in weak inversion, folded into a PMOS cascode, so
+20 um by 0.3 um at 1.8 uA in weak inversion, folded into a PMOS cascode, so
 PRE rises by about 7 to 8 uV per electron (the trim bench's pulsed gain).
 PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 (about 0.51 V at tt, 0.45 to 0.57 V over the corners).
 
 The discriminator compares PRE with REF, which the trim DAC holds at
-VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (96 um by 0.5 um a side,
+VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (72 um by 0.5 um a side,
 1.2 uA of tail) is loaded by about 0.7 MOhm of poly a side, so the first
 stage stays linear at rest. A small PMOS pair into an NMOS mirror turns A
 and B into one swing at Z, which rests near VSSA, and two inverters drive
@@ -28,7 +28,7 @@ the ToT register
 Krummenacher feedback
 ---------------------
 
-The pair is NMOS, with its tail sinking Ikrum (13.3 nA by default) and its
+The pair is NMOS, with its tail sinking Ikrum (16 nA by default) and its
 reference gate on VBL. The device on VBL sinks current from IN, and the device
 on PRE drives a PMOS diode whose copy sources current into IN. The diode's
 gate is held by 1 pF, so during a pulse the copy keeps its quiescent Ikrum/2
@@ -49,7 +49,7 @@ Bias and noise
 
 Every bias crosses blocks as a current and each block mirrors its own, with
 ratios counted in identical unit devices because the kit's models are binned.
-The fold source copies IB_IN 18 times, so its gate, the output sink's gate
+The fold source copies IB_IN 21 times, so its gate, the output sink's gate
 and the Krummenacher tail's gate are low-pass filtered below the shaping band.
 The note "Bias noise through the fold mirror" gives the figures. Every gate
 filter is referenced to its device's source rail: FOLDG's and KD's are PMOS
@@ -92,7 +92,7 @@ Changes from the block plan
        lowered the pulsed gain more than the noise (noise bench at ff_hot).
    * - Bias lines
      - not fixed
-     - IB_IN and IB_DISC 100 nA sunk, IB_CAS 50 nA sourced, IB_KRUM 13.3 nA
+     - IB_IN and IB_DISC 100 nA sunk, IB_CAS 50 nA sourced, IB_KRUM 16 nA
        sunk, IB_DAC a 1:1 copy of ITRIM sourced.
    * - Trim DAC units
      - not fixed

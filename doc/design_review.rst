@@ -73,7 +73,7 @@ row whose covering part is not built yet says so, and the part is listed in
        1.05 us wide at 16000 e-.
      - serious
      - The trailing delay must stay under 50 ns, and the default Ikrum is
-       13.3 nA once the discriminator is fast (R25).
+       re-centred once the discriminator is fast (R25); it is 16 nA.
      - ``tot_16k`` at every corner, and the planted fault
        ``krum_mirror_doubled``, which the fast discriminator lets
        ``tot_16k`` catch.
@@ -256,7 +256,11 @@ row are in the README's results table, from the sign-off run named there.
      - With a fast discriminator, ToT at 16000 e- falls below the planned
        0.6 to 0.8 us.
      - minor
-     - The default Ikrum is 13.3 nA (IREF x 1/10 x 4/5 x 1/3).
+     - The default Ikrum is 16 nA (IREF x 1/10 x 4/5 x 2/5). At 13.3 nA the
+       doubled copy left ToT above 0.4 us, because the preamplifier's slow
+       rise adds about 0.16 us that does not scale with Ikrum. The fold
+       source now carries 0.3 uA more and the discriminator's pair is half
+       its size, so PRE rises faster (note "Ikrum re-centred").
      - ``tot_16k`` at every corner and the planted fault
        ``krum_mirror_doubled``.
    * - R26

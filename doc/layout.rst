@@ -141,13 +141,14 @@ Bias block
 
    ``$PYTHON_EXE layout/png.py build/gds/sintrim_bias.gds doc/sintrim_bias.png``
 
-The block holds three rows of 15 nA stacks at the bottom, two rows of 50 nA
+The block holds two rows of 8 nA stacks at the bottom, two rows of 50 nA
 stacks, and two rows of 10 nA PMOS units that face each other across their
 output channel. Each NMOS stack is its mirror device with its cascode above
-it. The three Krummenacher masters surround the Ikrum copy on three sides:
-two sit beside it in the row of five 15 nA stacks, which also holds the
-ITRIM master and its copy, and the third sits alone right under it. Its gate
-and cascode rails climb to that row on metal3. The 50 nA rows place each
+it. The Ikrum copy is two stacks, one in each 8 nA row, each between two of
+the five Krummenacher masters. The upper 8 nA row also holds the ITRIM
+master and its copy. The lower row's gate and cascode rails climb to the
+upper row on metal3, and its copy's drain rises on metal3 to IB_KRUM's
+track. The 50 nA rows place each
 output pair symmetric about the row centre among the ten IREF masters:
 
 .. list-table::
@@ -163,10 +164,10 @@ output pair symmetric about the row centre among the ten IREF masters:
      - IB_CAS, KCAS, PBIAS, PBIAS, KCAS, IB_CAS, PBIAS, IB_CAS
    * - Lower PMOS
      - PDAC, IB_DAC, IB_CAS, KCAS, PBIAS, PBIAS, KCAS, IB_CAS
-   * - 15 nA
+   * - Upper 8 nA
      - KCAS master, IB_KRUM, KCAS master, ITRIM master, PDAC feed
-   * - Lowest 15 nA
-     - KCAS master, under IB_KRUM
+   * - Lower 8 nA
+     - KCAS master, IB_KRUM, KCAS master, KCAS master
 
 Each unit of the upper PMOS row and the unit opposite it about the centre of
 the two rows are of the same kind, so the four KCAS feed units share the
@@ -268,7 +269,7 @@ through a metal1 jumper, and where they are not it crosses the other
 string's pair on a metal2 jumper at the opposite end. The ring carries VSSA
 on metal1 along its top and bottom edges.
 
-The input pair is twelve units of two 8 um fingers in one row, with a dummy
+The input pair is twelve units of two 6 um fingers in one row, with a dummy
 unit at each end, all in one well on TAIL:
 
 .. list-table::
@@ -602,7 +603,7 @@ mismatch. The figures below are from that run.
 The DAC row holds the DNL to half an LSB, so that every step lies between
 0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,
 IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
-block that it feeds, with 0.2, 0.2, 0.1 and 1/37.5 times IREF and with
+block that it feeds, with 0.2, 0.2, 0.1 and 1/31.25 times IREF and with
 ITRIM. The preamplifier row injects 2000 e- through the block's own Cinj,
 with ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
 7.9 uV/e-. The discriminator row guards its drawn speed and was set from the

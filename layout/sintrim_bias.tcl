@@ -53,7 +53,7 @@ proc stack_50n {name x y dir {y_out {}}} {
     }
 }
 
-# Draw a 15 nA stack: L 7.5 mirror device, small cascode over its right end
+# Draw an 8 nA stack: L 7.5 mirror device, small cascode over its right end
 proc stack_15n {name x y dir {y_out {}}} {
     set side [supply_side $dir]
     device ${name}_m sky130_fd_pr__nfet_01v8 $x $y 0 w 1.5 l 7.5 nf 1 guard 1 $side 100
@@ -106,8 +106,8 @@ proc hline {x1 x2 y} {
 }
 
 # Floorplan, bottom to top
-# NK: the third Krummenacher master, right under the Ikrum copy
-# NC: the 15 nA stacks, outputs up into channel NBC
+# NK: three Krummenacher masters and the second Ikrum copy
+# NC: the 8 nA stacks, outputs up into channel NBC
 # NB: 50 nA stacks, outputs up into channel NAB
 # NA: 50 nA stacks turned over, outputs down into channel NAB
 # P2, P1: PMOS units facing each other across channel PA
@@ -135,15 +135,16 @@ set t_dac 33.7
 set t_kcas_p 34.4
 set t_cas 35.1
 
-# 15 nA stacks
-puts "placing the 15 nA stacks"
-set nc_names {kmirror0 krum kmirror1 tmirror tcopy}
+# 8 nA stacks
+# Each Ikrum copy sits between two of its five masters, one in each row.
+puts "placing the 8 nA stacks"
+set nc_names {kmirror0 krum0 kmirror1 tmirror tcopy}
 set nc_x {}
 foreach name $nc_names k {0 1 2 3 4} {
     lappend nc_x [expr {4.85 + 9.4 * $k}]
 }
 stack_15n kmirror0 [lindex $nc_x 0] $y_nc 1
-stack_15n krum [lindex $nc_x 1] $y_nc 1 $t_krum
+stack_15n krum0 [lindex $nc_x 1] $y_nc 1 $t_krum
 stack_15n kmirror1 [lindex $nc_x 2] $y_nc 1
 stack_15n tmirror [lindex $nc_x 3] $y_nc 1
 stack_15n tcopy [lindex $nc_x 4] $y_nc 1 $t_pdac_n
@@ -154,22 +155,34 @@ hline [expr {[lindex $nc_x 0] + 3.2}] [expr {[lindex $nc_x 2] + 3.8}] $y_kcas
 hline [expr {[lindex $nc_x 3] - 0.3}] [expr {[lindex $nc_x 4] + 0.3}] $y_kgate
 hline [expr {[lindex $nc_x 3] + 3.2}] [expr {[lindex $nc_x 4] + 3.8}] $y_kcas
 
-# Krummenacher master under the Ikrum copy
-# Its gate and cascode rails climb to row NC on metal3, beside the stack.
-set x_nk [lindex $nc_x 1]
-stack_15n kmirror2 $x_nk $y_nk 1
+# Row NK under the first three NC stacks and the ITRIM master
+# Its gate and cascode rails climb to row NC on metal3, and the second copy's
+# drain rises on metal3 to IB_KRUM's track.
+set x_krum1 [lindex $nc_x 1]
+stack_15n kmirror2 [lindex $nc_x 0] $y_nk 1
+stack_15n krum1 $x_krum1 $y_nk 1 [expr {$y_nk + 3.09}]
+stack_15n kmirror3 [lindex $nc_x 2] $y_nk 1
+stack_15n kmirror4 [lindex $nc_x 3] $y_nk 1
 set y_kgate_nk [expr {$y_nk - 1.025}]
 set y_kcas_nk [expr {$y_nk + 3.665}]
-set x_kgate_up [expr {$x_nk - 2.25}]
-set x_kcas_up [expr {$x_nk + 4.35}]
-hline $x_kgate_up [expr {$x_nk + 0.3}] $y_kgate_nk
-hline [expr {$x_nk + 3.2}] $x_kcas_up $y_kcas_nk
+set y_krum1_out [expr {$y_nk + 3.09}]
+set x_kgate_up [expr {$x_krum1 - 2.25}]
+set x_kcas_up [expr {$x_krum1 + 4.35}]
+set x_krum1_up [expr {$x_krum1 + 1.95}]
+hline [expr {[lindex $nc_x 0] - 0.3}] [expr {[lindex $nc_x 3] + 0.3}] $y_kgate_nk
+hline [expr {[lindex $nc_x 0] + 3.2}] [expr {$x_krum1 + 1.5}] $y_kcas_nk
+hline $x_kcas_up [expr {[lindex $nc_x 3] + 3.8}] $y_kcas_nk
+rect metal2 [expr {$x_krum1 + 1.5}] [expr {$y_kcas_nk - 0.13}] $x_kcas_up [expr {$y_kcas_nk + 0.13}]
 via2 $x_kgate_up $y_kgate_nk
 via2 $x_kgate_up $y_kgate
 via2 $x_kcas_up $y_kcas_nk
 via2 $x_kcas_up $y_kcas
 rect metal3 [expr {$x_kgate_up - 0.2}] $y_kgate_nk [expr {$x_kgate_up + 0.2}] $y_kgate
 rect metal3 [expr {$x_kcas_up - 0.2}] $y_kcas_nk [expr {$x_kcas_up + 0.2}] $y_kcas
+hline $x_krum1_up [expr {$x_krum1 + 2.685}] $y_krum1_out
+via2 $x_krum1_up $y_krum1_out
+via2 $x_krum1_up $t_krum
+rect metal3 [expr {$x_krum1_up - 0.2}] $y_krum1_out [expr {$x_krum1_up + 0.2}] $t_krum
 
 pin ITRIM metal2 [expr {[lindex $nc_x 3] + 4.2}] [expr {$y_kcas - 0.13}] [expr {[lindex $nc_x 3] + 4.8}] [expr {$y_kcas + 0.13}]
 
@@ -300,7 +313,7 @@ rect metal4 [expr {$x_vbl - 0.2}] [expr {$y_cap - 0.3}] [expr {$x_cvbl - 6.0}] [
 via3 $x_vbl $y_cap
 
 # Supplies
-rect metal1 0.2 [expr {$y_nk - 2.1}] [expr {$x_nk + 4.6}] [expr {$y_nk - 1.42}]
+rect metal1 0.2 [expr {$y_nk - 2.1}] [expr {[lindex $nc_x 3] + 4.6}] [expr {$y_nk - 1.42}]
 rect metal1 0.2 [expr {$y_nc - 2.1}] [expr {[lindex $nc_x 4] + 4.6}] [expr {$y_nc - 1.42}]
 rect metal1 0.2 [expr {$y_nb - 2.05}] [row_x 6] [expr {$y_nb - 1.67}]
 rect metal1 0.2 [expr {$y_na + 1.67}] [expr {[row_x 7] + 2.3}] [expr {$y_na + 2.05}]

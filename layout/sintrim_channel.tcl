@@ -135,8 +135,10 @@ if {"sintrim_disc" in $blocks} {
 }
 
 # Lowest ends of the preamplifier's spines, where the columns join them
-foreach {net y_spine} {IB_CAS 7.725 IB_IN 19.785 IB_KRUM 36.465 VBL 121.425 VDDA 20.445 VSSA 7.065} {
-    set spine_bottom($net) [ay sintrim_preamp [expr {$y_spine + 0.2}]]
+# Each spine is its port, so its lower end is read from the port's box.
+foreach net {IB_CAS IB_IN IB_KRUM VBL VDDA VSSA} {
+    set spine_bottom($net) [expr {[lindex [port_box sintrim_preamp $net] 1] + 0.2}]
+    puts [format "  %s spine from %.3f" $net $spine_bottom($net)]
 }
 
 # Join the bias to the preamplifier
@@ -221,7 +223,7 @@ if {"sintrim_disc" in $blocks} {
 # Join AMPIN to IN over the preamplifier on metal5
 # AMPIN is the input device's gate; the channel joins it to IN here.
 puts "wiring IN"
-set y_link [ay sintrim_preamp 118.625]
+set y_link [port_y sintrim_preamp AMPIN]
 set x_in [ax sintrim_preamp 19.135]
 set x_ampin [ax sintrim_preamp 49.3]
 foreach x [list $x_in $x_ampin] {
@@ -244,7 +246,7 @@ puts "labelling the ports"
 set y_in_port [ay sintrim_preamp 140.0]
 pin IN metal4 [expr {$x_in - 0.165}] $y_in_port [expr {$x_in + 0.165}] [expr {$y_in_port + 1.0}]
 set x_inj [ax sintrim_preamp 44.5]
-vwire metal4 $x_inj [ay sintrim_preamp 144.0] $y_top
+vwire metal4 $x_inj [lindex [port_box sintrim_preamp INJ] 1] $y_top
 pin INJ metal4 [expr {$x_inj - 0.165}] [expr {$y_top - 1.0}] [expr {$x_inj + 0.165}] $y_top
 pin VTH metal3 [ax sintrim_trimdac 0.2] [ay sintrim_trimdac 38.0] [ax sintrim_trimdac 0.6] [ay sintrim_trimdac 39.0]
 pin IREF metal3 [ax sintrim_bias 1.7] [ay sintrim_bias 17.4] [ax sintrim_bias 2.1] [ay sintrim_bias 18.4]

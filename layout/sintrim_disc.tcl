@@ -221,8 +221,8 @@ set row {
     XMC2 p 4 0.5 1.3 1 0
     XMK2 p 0.42 0.5 0.6 1 0
     XMN4 n 1 2 0.6 1 0
-    XMP4 p 2 0.5 0 1 0
-    XMP3 p 2 0.5 0.6 1 0
+    XMP4 p 4 0.5 0 1 0
+    XMP3 p 4 0.5 0.6 1 0
     XMN3 n 1 2 0.6 1 1
     XMNI1 n 0.42 0.15 0.6 -1 0
     XMPI1 p 0.42 0.15 0.6 -1 0
@@ -344,18 +344,19 @@ foreach {name x_offset} {XMC1 -0.5 XMC2 0.5} {
 }
 
 # Input pair
-# Twelve units of two 8 um fingers in one row, XMP1 (A) and XMP2 (B) as
+# Twelve units of two 6 um fingers in one row, XMP1 (A) and XMP2 (B) as
 # A B B A A B B A A B B A, with a dummy at each end. Inside the row three
 # metal2 bars collect TAIL (sources), P1 and P2 (drains).
 puts "placing the input pair"
-set y_pair [expr {$y_sd4 + 0.6 + 5.095}]
+set pair_w 6
+set y_pair [expr {$y_sd4 + 0.6 + ($pair_w + 2.19) / 2.0}]
 set unit_pitch 3.25
 set x_unit0 [expr {$x_mid - 6.5 * $unit_pitch}]
-set y_bar_tail [expr {$y_pair + 2.5}]
-set y_bar_p1 [expr {$y_pair - 1.0}]
-set y_bar_p2 [expr {$y_pair - 2.5}]
-set y_inp [expr {$y_pair + 5.7}]
-set y_inn [expr {$y_pair + 6.3}]
+set y_bar_tail [expr {$y_pair + 1.3}]
+set y_bar_p1 [expr {$y_pair - 0.1}]
+set y_bar_p2 [expr {$y_pair - 1.6}]
+set y_inp [expr {$y_pair + $pair_w / 2.0 + 1.7}]
+set y_inn [expr {$y_pair + $pair_w / 2.0 + 2.3}]
 set order {D A B B A A B B A A B B A D}
 set x_inp_end 0
 set x_inn_end 0
@@ -363,7 +364,7 @@ for {set i 0} {$i < 14} {incr i} {
     set role [lindex $order $i]
     set name pair$i
     set x [expr {$x_unit0 + $i * $unit_pitch}]
-    mos $name p $x $y_pair 8 0.5 2 0
+    mos $name p $x $y_pair $pair_w 0.5 2 0
     gate_bar $name 1
     via1 [stripe $name 0] $y_bar_tail v
     via1 [stripe $name 2] $y_bar_tail v
@@ -408,7 +409,7 @@ pin INN metal2 0.0 [expr {$y_inn - 0.13}] 0.6 [expr {$y_inn + 0.13}]
 # metal1 bar below. Sources meet on a metal2 bar above the middle and
 # drains on one below it.
 puts "placing the bias mirror"
-set y_mirror [expr {$y_pair + 6.9 + 3.095}]
+set y_mirror [expr {$y_pair + $pair_w / 2.0 + 2.9 + 3.095}]
 set x 0.3
 foreach {name nf} {XMPS 6 XMPB 1 XMPT 12} {
     set half [expr {($nf * 2.29 + 1.67) / 2.0}]

@@ -9,9 +9,9 @@ XL M G VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC D C M VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sintrim_bias_unitn
 
-* 13.3 nA NMOS unit
+* 8 nA NMOS unit, also the ITRIM mirror's
 .subckt sintrim_bias_unitk D G C M VSSA
-* same current density as the 50 nA unit, long for about 3 % matching
+* long for about 3 % matching; about half the current density of the 50 nA unit
 XL M G VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * cascode at the density of the 50 nA unit
 XC D C M VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -73,14 +73,18 @@ XKF1 KCAS PBIAS VDDA sintrim_bias_unitp
 XKF2 KCAS PBIAS VDDA sintrim_bias_unitp
 XKF3 KCAS PBIAS VDDA sintrim_bias_unitp
 
-* mirror the Krummenacher feed, 3 x 13.3 nA
+* mirror the Krummenacher feed, 5 x 8 nA
 XKM0 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 XKM1 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 XKM2 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
+XKM3 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
+XKM4 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 
-* sink Ikrum, one 13.3 nA unit (IREF x 1/10 x 4/5 x 1/3)
-* 13.3 nA puts ToT at 16000 e- near 0.74 us on the extracted channel, inside its 0.4 to 1.0 us
-XKRUM IB_KRUM KGATE KCAS KRUM_M VSSA sintrim_bias_unitk
+* sink Ikrum, two 8 nA units (IREF x 1/10 x 4/5 x 2/5)
+* 16 nA puts ToT at 16000 e- near 0.6 us on the extracted channel, the low end of the
+* plan's 0.6 to 0.8 us, so that an Ikrum twice its value falls below 0.4 us (R25)
+XKRUM0 IB_KRUM KGATE KCAS KRUM0_M VSSA sintrim_bias_unitk
+XKRUM1 IB_KRUM KGATE KCAS KRUM1_M VSSA sintrim_bias_unitk
 
 * mirror ITRIM
 XTM ITRIM TGATE ITRIM TGATE VSSA sintrim_bias_unitk

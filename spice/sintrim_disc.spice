@@ -7,10 +7,11 @@ XMPT TAIL IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.
 XMPS TAIL2 IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
 
 * input pair
-* The first cut's size. A larger pair lowers the offset but loads PRE and costs
-* the preamplifier's phase margin (54.7 deg at ff_hot with 64 um2 at l=1).
-XMP1 P1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=3.48 ps=20.06
-XMP2 P2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=3.48 ps=20.06
+* 36 um2 a side. Its gate is most of PRE's load: three quarters of the first cut's
+* 48 um2 lets PRE rise fast enough for ToT to catch a doubled Ikrum, and the
+* larger second stage below wins back most of the offset (note "Ikrum re-centred").
+XMP1 P1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=3.48 ps=20.06
+XMP2 P2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=3.48 ps=20.06
 
 * keep the pair's drain capacitance off A and B
 XMC1 A VSSA P1 P1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,8 +64,10 @@ XMK2 VSSA VSSA B B sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 
 * second stage, into a mirror
 * Z rests near VSSA, so the first inverter draws no current at rest.
-XMP3 Z A TAIL2 TAIL2 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4 D B TAIL2 TAIL2 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um2 each: at 1 um2 this pair's offset, through the first stage's gain, was a
+* third of the discriminator's; the extra gate load on A and B costs about 2 ns.
+XMP3 Z A TAIL2 TAIL2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 D B TAIL2 TAIL2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 D D VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 Z D VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

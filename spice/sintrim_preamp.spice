@@ -2,14 +2,16 @@
 .subckt sintrim_preamp IN AMPIN INJ OUT VBL IB_IN IB_CAS IB_KRUM VDDA VSSA
 
 * input device
-* wide and short: weak inversion at 1.5 uA, gate near a third of the 100 fF sensor
+* wide and short: weak inversion at 1.8 uA, gate near a third of the 100 fF sensor
 XM1 FOLD AMPIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=1.45 as=2.9 pd=10.9 ps=14.5
 
-* fold source, 18 fingers of the IB_IN diode's unit
+* fold source, 21 fingers of the IB_IN diode's unit
 * the kit's models are binned, so mirror ratios count unit fingers, never widths
 * L 8 um puts the fold source nearer strong inversion, so less of its noise reaches FOLD
+* 21 rather than 18: the input device's extra 0.3 uA speeds the rise by a fifth, which
+* cuts both the input noise and the ballistic loss at 16 nA of Ikrum (note "Ikrum re-centred")
 XM2D IB_IN IB_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=18 l=8 nf=18 ad=2.61 as=2.9 pd=23.2 ps=25.8
+XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=21 l=8 nf=21 ad=3.045 as=3.335 pd=27.06 ps=29.67
 
 * filter the fold source's gate
 * The mirror multiplies the IB_IN line's noise by 18, and it would dominate the noise at PRE.
