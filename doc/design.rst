@@ -9,7 +9,8 @@ Signal path
 
 A hit brings electrons to IN. The preamplifier's input device is an NMOS of
 20 um by 0.3 um at 1.8 uA in weak inversion, folded into a PMOS cascode, so
-PRE rises by about 7 to 8 uV per electron (the trim bench's pulsed gain).
+PRE rises by about 6 to 7.5 uV per electron over the corners (the pulsed gain
+that the benches take near the threshold).
 PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 (about 0.51 V at tt, 0.45 to 0.57 V over the corners).
 
@@ -28,15 +29,18 @@ the ToT register
 Krummenacher feedback
 ---------------------
 
-The pair is NMOS, with its tail sinking Ikrum (16 nA by default) and its
+The pair is NMOS, with its tail sinking Ikrum (16 nA by default, note "Ikrum
+re-centred") and its
 reference gate on VBL. The device on VBL sinks current from IN, and the device
 on PRE drives a PMOS diode whose copy sources current into IN. The diode's
 gate is held by 1 pF, so during a pulse the copy keeps its quiescent Ikrum/2
 while the pair's IN side turns off, and PRE returns at about Ikrum/2 into Cf.
 At rest the copy supplies the sensor's leakage. While a large overload
 saturates the pair, a clamp feeds KD about Ikrum/2, so that the filter is not
-pushed and the baseline recovers within about 8 us after 100 ke- (note
-"Recovery after an overload").
+pushed. In the run of the note "Recovery after an overload", made with
+13.3 nA of Ikrum before it was re-centred, a 1500 e- hit was seen again 8 us
+after a 100 ke- hit; the datasheet will give the figure of the present
+design.
 
 Two things set the pair's size. Its offset counts fully in the threshold
 spread, and its channel charge couples PRE into IN through the common source.

@@ -73,10 +73,11 @@ row whose covering part is not built yet says so, and the part is listed in
        1.05 us wide at 16000 e-.
      - serious
      - The trailing delay must stay under 50 ns, and the default Ikrum is
-       re-centred once the discriminator is fast (R25); it is 16 nA.
-     - ``tot_16k`` at every corner, and the planted fault
-       ``krum_mirror_doubled``, which the fast discriminator lets
-       ``tot_16k`` catch.
+       re-centred once the discriminator is fast (R25); it is 16 nA. The
+       trailing delay is 51 to 76 ns and stays in ``signoff/pending``.
+     - ``tot_16k`` at every corner, the trailing delay that the tot bench
+       prints, and the planted fault ``krum_mirror_doubled``, which
+       ``tot_16k`` catches at every corner.
    * - R8
      - Without a load at PRE the loop crosses near 24 MHz and ENC reaches
        198 to 210 e- at ff_hot.
@@ -173,7 +174,10 @@ row are in the README's results table, from the sign-off run named there.
      - serious
      - The discriminator's offset devices were resized with the rebuild, and
        the preamplifier's share was measured (note "Leakage mirror area").
-       The Krummenacher pair stays near 16 um2 for the phase margin.
+       The Krummenacher pair stays near 16 um2 for the phase margin. When
+       Ikrum was re-centred the input pair went to 36 um2 a side for speed,
+       and the spread is now 414 to 532 e-, above the sizing; it stays in
+       ``signoff/pending`` (note "Ikrum re-centred").
      - ``dispersion_untrimmed`` at every corner and the trim bench's
        ``code_at_rail``.
    * - R15
@@ -259,8 +263,8 @@ row are in the README's results table, from the sign-off run named there.
      - The default Ikrum is 16 nA (IREF x 1/10 x 4/5 x 2/5). At 13.3 nA the
        doubled copy left ToT above 0.4 us, because the preamplifier's slow
        rise adds about 0.16 us that does not scale with Ikrum. The fold
-       source now carries 0.3 uA more and the discriminator's pair is half
-       its size, so PRE rises faster (note "Ikrum re-centred").
+       source now carries 0.3 uA more and the discriminator's pair is three
+       quarters of its size, so PRE rises faster (note "Ikrum re-centred").
      - ``tot_16k`` at every corner and the planted fault
        ``krum_mirror_doubled``.
    * - R26

@@ -57,21 +57,22 @@ Blocks
    * - ``sintrim_trimdac``
      - 37.88
      - 43.67
-     - 59
+     - 65
      - ``signoff/sintrim_trimdac.toml``
    * - ``sintrim_bias``
      - 46.98
      - 47.60
-     - 59
+     - 34
      - ``signoff/sintrim_bias.toml``
    * - ``sintrim_preamp``
      - 49.37
-     - 157.59
-     - 44
+     - 159.72
+     - 54
      - ``signoff/sintrim_preamp.toml``
 
 All three fit within the 50 um channel pitch. The sizes are those of the GDS
-bounding box.
+bounding box. The device counts are netgen's, after it merges parallel
+fingers and series units, in the sign-off run of commit 72f3738.
 
 Trim DAC
 --------
@@ -397,8 +398,8 @@ exactly, because the discriminator is 50 um wide.
      - Area (um2)
    * - ``sintrim_channel``
      - 50.00
-     - 314.27
-     - 15714
+     - 314.45
+     - 15722
 
 The wires between the blocks are drawn by the script. Each net that reaches
 the preamplifier rises on the metal4 track of its own spine, which is empty
@@ -546,7 +547,7 @@ Results
 
 Every block and the assembled channel pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS, and each configuration ends with SIGNOFF PASS in
-the sign-off run of commit 4dfa6a3 on a clean clone. Each block has one row
+the sign-off run of commit 72f3738 on a clean clone. Each block has one row
 of its own on the extracted block alone, at the nominal setting and without
 mismatch. The figures below are from that run.
 
@@ -566,18 +567,18 @@ mismatch. The figures below are from that run.
    * - Bias copies against their ratios to IREF and ITRIM (%)
      - at most 5
      - 0.71
-     - 1.29
+     - 1.16
      - 1.18
    * - Preamplifier pulsed gain at 2000 e- (uV/e-)
      - 5.5 to 10
-     - 7.08
-     - 6.22
-     - 8.05
+     - 7.21
+     - 6.33
+     - 8.21
    * - Discriminator delay on a 0.3 mV/ns ramp (ns)
      - at most 75
-     - 63.8
-     - 63.3
-     - 65.6
+     - 66.9
+     - 66.1
+     - 68.7
    * - Assembled channel, errors into the flip-flops
      - 0
      - 0
@@ -594,11 +595,11 @@ mismatch. The figures below are from that run.
    * - ``sintrim_bias``
      - 2236
    * - ``sintrim_disc``
-     - 2968.5
+     - 2868.5
    * - ``sintrim_preamp``
-     - 7777.5
-   * - ``sintrim_channel``, 50.0 um by 314.3 um
-     - 15714
+     - 7885.1
+   * - ``sintrim_channel``, 50.0 um by 314.4 um
+     - 15722
 
 The DAC row holds the DNL to half an LSB, so that every step lies between
 0.5 and 1.5 LSB and the DAC is monotonic. The bias row compares IB_IN,

@@ -23,3 +23,30 @@ and Z stays on one track (3.3 fF). A VSSA track runs between A and B. The
 row gives 63.8, 63.3 and 65.6 ns. What is left is mostly the capacitance of
 the tracks and device stubs at Z, A and B, which the schematic's estimated
 loads (1 fF each) had put too low.
+
+Trailing delay with the re-centred Ikrum
+----------------------------------------
+
+With Ikrum at 16 nA, the input pair at 36 um2 and the second stage's pair at
+2 um2 (note "Ikrum re-centred"), the tot bench prints the trailing delay,
+from PRE falling through REF to OUT falling through half the supply, at
+16000 e-: 64.2 ns at tt, 76.1 ns at ss_cold and 51.3 ns at ff_hot (sign-off
+run of commit 72f3738), against the plan's 50 ns.
+
+Trials on the extracted netlist edited by hand, tot bench at tt unless
+named:
+
+- Second stage's pair back at 1 um2: 56.7 ns, against 61.2 ns on the same
+  edited netlist with 2 um2.
+- Second stage's tail at 0.9 uA instead of 0.6 uA: 57.1 ns, for about
+  0.55 uW more.
+- First-stage loads at 0.69 times their resistance (L 30 um per body
+  instead of 43.5 um): 50.1 ns at tt, 63.2 ns at ss_cold and 36.4 ns at
+  ff_hot. The DC trip's spread over 30 mismatch samples at tt rose from
+  2.52 to 2.69 mV, because the first stage's lower gain lets more of the
+  second stage's offset through.
+
+The first stage's pole, its load resistance times the capacitance at A
+and B, sets most of the delay on a tail that falls at about 0.35 mV/ns. No
+trial brings ss_cold to 50 ns without more offset or more power, so the
+design is left as it is and the budget stays listed in ``signoff/pending``.

@@ -32,3 +32,15 @@ Fix. Not made yet. The start-up circuit must draw only about Ikrum from KD,
 so that KD comes to its level rather than to VSSA, and KRUM needs a
 start-up path of its own. Both need the preamplifier and possibly the bias
 block redrawn. The crossings that miss are listed in ``signoff/pending``.
+
+After Ikrum was re-centred
+--------------------------
+
+With Ikrum at 16 nA and the fold source at 21 units (note "Ikrum
+re-centred"), the start-up bench settles in 84.7 us at tt, 82.6 us at
+ss_cold and 85.2 us at ff_hot (sign-off run of commit 72f3738), and in 80.1
+to 88.2 us at the six crossings (``make crossings``, the crossings page).
+No crossing misses any more. The circuit was not changed for it: the
+discharge of IN and the charging of the tail's filter both run on Ikrum,
+which is a fifth larger. The slow path described above is still there, and
+the margin is now 12 us.

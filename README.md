@@ -6,7 +6,8 @@ feedback turns the sensor charge into a pulse whose trailing edge falls at a
 constant current, a continuous-time discriminator gives time over threshold
 (ToT) at its output, and a 4-bit current DAC in the discriminator's reference
 branch trims each pixel's threshold. The trim brings the threshold dispersion
-at 1000 e- from about 300 e- rms to the specification's 60 e- rms or less.
+at 1000 e- from about 410 to 530 e- rms to the specification's 60 e- rms or
+less.
 
 ```
             INJ --| |-- Cinj 10 fF                    VTH -- R 100k --+-- REF
@@ -19,13 +20,14 @@ at 1000 e- from about 300 e- rms to the specification's 60 e- rms or less.
 
 Every block is hand-written SPICE on the kit's devices and is drawn by a
 Magic Tcl script from the kit's own device generators. The four blocks are
-stacked into a channel 50.0 um wide and 314.3 um high. Every row below is
+stacked into a channel 50.0 um wide and 314.4 um high. Every row below is
 simulated on the blocks' extracted layouts.
 
 ## Results
 
-Figures come from the sign-off run of commit 4dfa6a3 on a clean clone
-(`.ci/run`, fixed seeds 1 to 30), which leaves them in
+Figures come from the sign-off run of commit 72f3738 on a clean clone
+(`make layout`, then `signoff run` on every configuration in `signoff/`, as
+`.ci/run` does; fixed seeds 1 to 30), which leaves them in
 `build/signoff/NAME/spec/values.csv`. The four blocks are extracted from
 their layouts in every row; the wrapper, its estimated wire loads between
 blocks and the two flip-flops are netlists. Charges are those delivered
@@ -33,26 +35,30 @@ through the run's own Cinj.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 51.0 | 42.6 | 53.2 | met |
-| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 293 | 336 | 261 | stretch |
-| ENC at 100 fF | at most 200 e- | 183.8 | 175.3 | 191.5 | met |
-| ToT at 16000 e- | 0.4 to 1.0 us | 0.741 | 0.736 | 0.752 | met |
-| Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 1.8 | 2.9 | 1.8 | met |
-| Preamplifier phase margin | at least 55 deg | 69.5 | 70.0 | 70.1 | met |
-| Settling after a supply ramp | at most 100 us | 97.8 | 94.9 | 98.6 | met |
-| Power, idle | at most 10 uW | 8.39 | | | met |
+| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 50.6 | 54.0 | 47.6 | met |
+| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 466 | 532 | 414 | stretch |
+| ENC at 100 fF | at most 200 e- | 183.1 | 174.7 | 188.9 | met |
+| ToT at 16000 e- | 0.4 to 1.0 us | 0.622 | 0.621 | 0.626 | met |
+| ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.377 | 0.372 | 0.386 | caught |
+| Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 1.8 | 1.8 | 2.9 | met |
+| Preamplifier phase margin | at least 55 deg | 70.0 | 70.0 | 70.7 | met |
+| Settling after a supply ramp | at most 100 us | 84.7 | 82.6 | 85.2 | met |
+| Power, idle | at most 10 uW | 8.95 | | | met |
 | Whole channel errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 | False hits after a 10 mV step of VDDA (own row) | 0 | 0 | 0 | 0 | met |
-| Time walk, 3000 e- against 16000 e- | at most 25 ns | 47.3 | 45.3 | 50.1 | missed (stretch) |
+| Time walk, 3000 e- against 16000 e- | at most 25 ns | 45.4 | 43.7 | 47.9 | missed (stretch) |
+| Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 64.2 | 76.1 | 51.3 | missed (plan) |
 | Assembled channel, extracted flat, errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 
 A 30-sample sigma scatters by about 13 %, so the dispersion after trim
-passes with 95 % confidence only at 49.5 e- or less, which ss_cold reaches
-and tt and ff_hot do not. `signoff` labels the deck rows "schematic" in its
+passes with 95 % confidence only at 49.5 e- or less, which ff_hot reaches
+and tt and ss_cold do not. `signoff` labels the deck rows "schematic" in its
 table because the two kit flip-flops have no layout; the blocks in those
-runs are their Magic extractions. A trim sample took 21 to 38 s of CPU, and
-the whole CI run 669 s on 8 cores. Start-up misses at two crossings of the
-ranges (the crossings page).
+runs are their Magic extractions. A trim sample took 26 to 45 s of CPU in
+that run. The default Ikrum is 16 nA, re-centred so that a doubled Ikrum
+brings ToT below 0.4 us (note "Ikrum re-centred"). The trailing delay is the
+time from PRE falling through REF to OUT falling, printed by the tot bench;
+the plan allows 50 ns.
 
 Each drawn block and the assembled channel have their own configuration
 (`signoff/sintrim_BLOCK.toml`, `signoff/sintrim_channel.toml`) with DRC,
