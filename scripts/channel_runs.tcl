@@ -46,6 +46,7 @@ proc sintrim::channel::write_deck {path title header netlist root} {
     puts $channel ".include \"$header\""
     puts $channel ".include \"$netlist\""
     puts $channel ".include \"[file join $root benches channel_env.spice]\""
+    puts $channel ".options method=gear"
     puts $channel "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
     puts $channel ".end"
     close $channel
