@@ -176,7 +176,7 @@ row are in the README's results table, from the sign-off run named there.
        the preamplifier's share was measured (note "Leakage mirror area").
        The Krummenacher pair stays near 16 um2 for the phase margin. When
        Ikrum was re-centred the input pair went to 36 um2 a side for speed,
-       and the spread is now 414 to 532 e-, above the sizing; it stays in
+       and the spread is now 415 to 531 e-, above the sizing; it stays in
        ``signoff/pending`` (note "Ikrum re-centred").
      - ``dispersion_untrimmed`` at every corner and the trim bench's
        ``code_at_rail``.

@@ -72,7 +72,7 @@ Blocks
 
 All three fit within the 50 um channel pitch. The sizes are those of the GDS
 bounding box. The device counts are netgen's, after it merges parallel
-fingers and series units, in the sign-off run of commit 72f3738.
+fingers and series units, in the sign-off run of commit a462d59.
 
 Trim DAC
 --------
@@ -547,7 +547,7 @@ Results
 
 Every block and the assembled channel pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS, and each configuration ends with SIGNOFF PASS in
-the sign-off run of commit 72f3738 on a clean clone. Each block has one row
+the sign-off run of commit a462d59 on a clean clone. Each block has one row
 of its own on the extracted block alone, at the nominal setting and without
 mismatch. The figures below are from that run.
 

@@ -20,8 +20,8 @@ without ringing, and the run takes 59 s of CPU, against 91 s with the
 0.5 ns step and 93 s with the tighter truncation error.
 
 The trim bench's decks integrate with Gear as well. At ff_hot its 30
-samples then took 22.6 to 38.1 s of CPU each, against 25.6 to 41.6 s in the CI run of commit 61f8790
-with the default method, and the dispersion after trim moved from 47.6 to
-48.0 e- (``signoff sim signoff/sintrim.toml trim --corner ff_hot --samples
-30``). The other benches keep the default method, because they carry no
-flip-flop state.
+samples then took 22.6 to 38.1 s of CPU each, against 25.6 to 41.6 s in the
+CI run of commit 61f8790 with the default method, and the dispersion after
+trim moved from 47.6 to 48.0 e- (``signoff sim signoff/sintrim.toml trim
+--corner ff_hot --samples 30``). The other benches keep the default method,
+because they carry no flip-flop state.

@@ -6,7 +6,7 @@ feedback turns the sensor charge into a pulse whose trailing edge falls at a
 constant current, a continuous-time discriminator gives time over threshold
 (ToT) at its output, and a 4-bit current DAC in the discriminator's reference
 branch trims each pixel's threshold. The trim brings the threshold dispersion
-at 1000 e- from about 410 to 530 e- rms to the specification's 60 e- rms or
+at 1000 e- from about 415 to 530 e- rms to the specification's 60 e- rms or
 less.
 
 ```
@@ -25,7 +25,7 @@ simulated on the blocks' extracted layouts.
 
 ## Results
 
-Figures come from the sign-off run of commit 72f3738 on a clean clone
+Figures come from the sign-off run of commit a462d59 on a clean clone
 (`make layout`, then `signoff run` on every configuration in `signoff/`, as
 `.ci/run` does; fixed seeds 1 to 30), which leaves them in
 `build/signoff/NAME/spec/values.csv`. The four blocks are extracted from
@@ -35,8 +35,8 @@ through the run's own Cinj.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 50.6 | 54.0 | 47.6 | met |
-| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 466 | 532 | 414 | stretch |
+| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 51.5 | 54.2 | 48.0 | met |
+| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 466 | 531 | 415 | stretch |
 | ENC at 100 fF | at most 200 e- | 183.1 | 174.7 | 188.9 | met |
 | ToT at 16000 e- | 0.4 to 1.0 us | 0.622 | 0.621 | 0.626 | met |
 | ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.377 | 0.372 | 0.386 | caught |
@@ -54,7 +54,7 @@ A 30-sample sigma scatters by about 13 %, so the dispersion after trim
 passes with 95 % confidence only at 49.5 e- or less, which ff_hot reaches
 and tt and ss_cold do not. `signoff` labels the deck rows "schematic" in its
 table because the two kit flip-flops have no layout; the blocks in those
-runs are their Magic extractions. A trim sample took 26 to 45 s of CPU in
+runs are their Magic extractions. A trim sample took 24 to 40 s of CPU in
 that run. The default Ikrum is 16 nA, re-centred so that a doubled Ikrum
 brings ToT below 0.4 us (note "Ikrum re-centred"). The trailing delay is the
 time from PRE falling through REF to OUT falling, printed by the tot bench;
