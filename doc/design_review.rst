@@ -197,6 +197,8 @@ row are in the README's results table, from the sign-off run named there.
        halvings on 50 e- about the DC prediction in 0.3 us windows, and the
        DC trips ramp at 2 mV/us.
      - The trim bench prints ``cpu_s``, and ``.ci/run`` prints its time.
+       A sample took up to 58 s in one CI run on a busy host, so the
+       target stays in ``signoff/pending``.
    * - R17
      - The phase margin was 59.0 degrees at ff_hot on the schematic.
      - minor

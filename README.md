@@ -50,15 +50,16 @@ through the run's own Cinj.
 | Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 64.2 | 76.1 | 51.3 | missed (plan) |
 | Assembled channel, extracted flat, errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 
-A 30-sample sigma scatters by about 13 %, so the dispersion after trim
-passes with 95 % confidence only at 49.5 e- or less, which ff_hot reaches
-and tt and ss_cold do not. `signoff` labels the deck rows "schematic" in its
-table because the two kit flip-flops have no layout; the blocks in those
-runs are their Magic extractions. A trim sample took 24 to 40 s of CPU in
-that run. The default Ikrum is 16 nA, re-centred so that a doubled Ikrum
-brings ToT below 0.4 us (note "Ikrum re-centred"). The trailing delay is the
-time from PRE falling through REF to OUT falling, printed by the tot bench;
-the plan allows 50 ns.
+A 30-sample sigma scatters by about 13 %, so the dispersion after trim passes
+with 95 % confidence only at 49.5 e- or less, which ff_hot reaches and tt and
+ss_cold do not. `signoff` labels the deck rows "schematic" in its table
+because the two kit flip-flops have no layout; the blocks in those runs are
+their Magic extractions. A trim sample took 24 to 40 s of CPU in that run, and
+up to 58 s in the CI run of commit 8c3e12e on a busier host, above the 40 s
+that R16 aims at (`signoff/pending`). The default Ikrum is 16 nA, re-centred
+so that a doubled Ikrum brings ToT below 0.4 us (note "Ikrum re-centred"). The
+trailing delay is the time from PRE falling through REF to OUT falling,
+printed by the tot bench; the plan allows 50 ns.
 
 Each drawn block and the assembled channel have their own configuration
 (`signoff/sintrim_BLOCK.toml`, `signoff/sintrim_channel.toml`) with DRC,
