@@ -10,7 +10,8 @@ Signal path
 A hit brings electrons to IN. The preamplifier's input device is an NMOS of
 20 um by 0.3 um at 1.8 uA in weak inversion, folded into a PMOS cascode, so
 PRE rises by about 6 to 7.5 uV per electron over the corners (the pulsed gain
-that the benches take near the threshold).
+that the benches take near the threshold; trim bench, sign-off run of commit
+a462d59, extracted blocks).
 PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 (about 0.51 V at tt, 0.45 to 0.57 V over the corners).
 

@@ -54,7 +54,7 @@ proc stack_50n {name x y dir {y_out {}}} {
 }
 
 # Draw an 8 nA stack: L 7.5 mirror device, small cascode over its right end
-proc stack_15n {name x y dir {y_out {}}} {
+proc stack_8n {name x y dir {y_out {}}} {
     set side [supply_side $dir]
     device ${name}_m sky130_fd_pr__nfet_01v8 $x $y 0 w 1.5 l 7.5 nf 1 guard 1 $side 100
     device ${name}_c sky130_fd_pr__nfet_01v8 [expr {$x + 3.5}] [expr {$y + $dir * 3.09}] 0 \
@@ -143,11 +143,11 @@ set nc_x {}
 foreach name $nc_names k {0 1 2 3 4} {
     lappend nc_x [expr {4.85 + 9.4 * $k}]
 }
-stack_15n kmirror0 [lindex $nc_x 0] $y_nc 1
-stack_15n krum0 [lindex $nc_x 1] $y_nc 1 $t_krum
-stack_15n kmirror1 [lindex $nc_x 2] $y_nc 1
-stack_15n tmirror [lindex $nc_x 3] $y_nc 1
-stack_15n tcopy [lindex $nc_x 4] $y_nc 1 $t_pdac_n
+stack_8n kmirror0 [lindex $nc_x 0] $y_nc 1
+stack_8n krum0 [lindex $nc_x 1] $y_nc 1 $t_krum
+stack_8n kmirror1 [lindex $nc_x 2] $y_nc 1
+stack_8n tmirror [lindex $nc_x 3] $y_nc 1
+stack_8n tcopy [lindex $nc_x 4] $y_nc 1 $t_pdac_n
 set y_kgate [expr {$y_nc - 1.025}]
 set y_kcas [expr {$y_nc + 3.665}]
 hline [expr {[lindex $nc_x 0] - 0.3}] [expr {[lindex $nc_x 2] + 0.3}] $y_kgate
@@ -159,20 +159,18 @@ hline [expr {[lindex $nc_x 3] + 3.2}] [expr {[lindex $nc_x 4] + 3.8}] $y_kcas
 # Its gate and cascode rails climb to row NC on metal3, and the second copy's
 # drain rises on metal3 to IB_KRUM's track.
 set x_krum1 [lindex $nc_x 1]
-stack_15n kmirror2 [lindex $nc_x 0] $y_nk 1
-stack_15n krum1 $x_krum1 $y_nk 1 [expr {$y_nk + 3.09}]
-stack_15n kmirror3 [lindex $nc_x 2] $y_nk 1
-stack_15n kmirror4 [lindex $nc_x 3] $y_nk 1
+set y_krum1_out [expr {$y_nk + 3.09}]
+stack_8n kmirror2 [lindex $nc_x 0] $y_nk 1
+stack_8n krum1 $x_krum1 $y_nk 1 $y_krum1_out
+stack_8n kmirror3 [lindex $nc_x 2] $y_nk 1
+stack_8n kmirror4 [lindex $nc_x 3] $y_nk 1
 set y_kgate_nk [expr {$y_nk - 1.025}]
 set y_kcas_nk [expr {$y_nk + 3.665}]
-set y_krum1_out [expr {$y_nk + 3.09}]
 set x_kgate_up [expr {$x_krum1 - 2.25}]
 set x_kcas_up [expr {$x_krum1 + 4.35}]
 set x_krum1_up [expr {$x_krum1 + 1.95}]
 hline [expr {[lindex $nc_x 0] - 0.3}] [expr {[lindex $nc_x 3] + 0.3}] $y_kgate_nk
-hline [expr {[lindex $nc_x 0] + 3.2}] [expr {$x_krum1 + 1.5}] $y_kcas_nk
-hline $x_kcas_up [expr {[lindex $nc_x 3] + 3.8}] $y_kcas_nk
-rect metal2 [expr {$x_krum1 + 1.5}] [expr {$y_kcas_nk - 0.13}] $x_kcas_up [expr {$y_kcas_nk + 0.13}]
+hline [expr {[lindex $nc_x 0] + 3.2}] [expr {[lindex $nc_x 3] + 3.8}] $y_kcas_nk
 via2 $x_kgate_up $y_kgate_nk
 via2 $x_kgate_up $y_kgate
 via2 $x_kcas_up $y_kcas_nk

@@ -14,7 +14,7 @@ XM2D IB_IN IB_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.
 XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=21 l=8 nf=21 ad=3.045 as=3.335 pd=27.06 ps=29.67
 
 * filter the fold source's gate
-* The mirror multiplies the IB_IN line's noise by 18, and it would dominate the noise at PRE.
+* The mirror multiplies the IB_IN line's noise by 21, and it would dominate the noise at PRE.
 * Five triode devices (about 0.6 MOhm at tt) and 3 pF put the pole near 80 kHz, below the shaping band.
 XRF1 IB_IN VDDA RF1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRF2 RF1 VDDA RF2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

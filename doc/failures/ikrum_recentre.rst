@@ -3,17 +3,19 @@ Ikrum re-centred
 
 With Ikrum at 13.3 nA, ToT at 16000 e- was 0.736 to 0.752 us on the
 extracted channel, and the planted fault that doubles the Ikrum copy only
-brought it to 0.440 to 0.464 us, above the specification's 0.4 us. The
+brought it to 0.440 to 0.464 us, above the specification's 0.4 us (CI run of
+commit c75aabf). The
 fault went uncaught, and a design whose ToT sits near 0.74 us is closer to
 the upper limit for a low Ikrum than to the lower limit for a high one.
 
-Cause. ToT is not Cf/Ikrum alone. In the tot bench's trace at ff_hot, PRE
-peaks about 200 ns after the injection, because the loop crosses near
-2.3 MHz: the discriminator's input pair and the Krummenacher pair load PRE
-with some 300 fF, against 4.3 uS of the input device's gm times the
-feedback factor. The slow rise adds about 0.16 us that does not scale with
-Ikrum. The two figures of each corner give ToT = 0.16 us + 0.58 us x
-13.3 nA / Ikrum, so a doubled Ikrum leaves 0.45 us.
+Cause. ToT is not Cf/Ikrum alone. In the tot bench's trace at ff_hot (the
+first attempt below, extracted), PRE peaks about 200 ns after the
+injection, because the loop crosses near 2.3 MHz (stability bench, same
+tree): by an estimate from the operating point, the discriminator's input
+pair and the Krummenacher pair load PRE with some 300 fF, against 4.3 uS of
+the input device's gm times the feedback factor. The slow rise adds about 0.16 us that does not scale with
+Ikrum. The two figures of each corner in that CI run give ToT = 0.16 us +
+0.58 us x 13.3 nA / Ikrum, so a doubled Ikrum leaves 0.45 us.
 
 First attempt: Ikrum alone
 --------------------------
