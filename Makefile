@@ -11,7 +11,7 @@ corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1))
 at_options = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 samples = $(if $(filter 1,$(SEED)),2,$(SEED))
 
-.PHONY: all sim trim test signoff crossings layout drc lvs pex model
+.PHONY: all sim trim test signoff crossings layout drc lvs pex model logic flow
 
 all: test
 
@@ -29,6 +29,13 @@ trim:
 
 test:
 	tclsh tests/all.tcl
+
+# Trim controller: Icarus bench around the channel model, and the OpenROAD flow
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 signoff:
 	signoff run $(CONFIG)
