@@ -83,7 +83,8 @@ module sintrim_trim_sar_tb;
     endfunction
 
     function automatic void build_table();
-        int rest_codes[5] = '{0, 3, 8, 12, 15};
+        localparam logic [19:0] REST_CODES = {4'd15, 4'd12, 4'd8, 4'd3, 4'd0};
+        int code;
         real step;
 
         // thresholds just above and just below the target at every code boundary
@@ -98,10 +99,11 @@ module sintrim_trim_sar_tb;
 
         // pixels whose threshold falls below zero from a given code on, with a
         // small charge so that the search tries that code
-        foreach (rest_codes[i]) begin
+        for (int i = 0; i < 5; i++) begin
+            code = REST_CODES[4 * i +: 4];
             step = 140.0 + 5.0 * i;
-            add_pixel((rest_codes[i] - 0.5) * step, step, 0.25 * step,
-                $sformatf("fires at rest from code %0d", rest_codes[i]));
+            add_pixel((code - 0.5) * step, step, 0.25 * step,
+                $sformatf("fires at rest from code %0d", code));
         end
         add_pixel(1100.0, 150.0, TARGET_E, "fires at rest from code 8");
 
@@ -239,15 +241,18 @@ module sintrim_trim_sar_tb;
         if (done === 1'b1 && trim !== found) protocol_fault("code moved after done");
     endtask
 
+    // Wait for the next rising edge of inject, at most a search long
     task automatic wait_injection();
-        fork
-            @(posedge inject);
-            begin
-                repeat (SEARCH_CYCLES) @(posedge clk);
-                protocol_fault("no injection");
-            end
-        join_any
-        disable fork;
+        int cycles = 0;
+        while (inject !== 1'b0 && cycles < SEARCH_CYCLES) begin
+            @(negedge clk);
+            cycles++;
+        end
+        while (inject !== 1'b1 && cycles < SEARCH_CYCLES) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (inject !== 1'b1) protocol_fault("no injection");
     endtask
 
     // Stop a bench that hangs, after far more than its searches need
@@ -292,7 +297,13 @@ module sintrim_trim_sar_tb;
         wait_injection();
         wait_injection();
         repeat (20) @(posedge clk);
-        #7 rst_n = 1'b0;
+        #7;
+        if (inject !== 1'b1) begin
+            protocol_fault("the reset test missed the injection");
+        end
+        $display("reset test: rst_n low at %0.1f ns, bit %0d under test", $realtime,
+            controller.bit_index);
+        rst_n = 1'b0;
         #1;
         if (inject !== 1'b0 || hit_clear !== 1'b0 || trim !== 4'd0 || busy !== 1'b0 || done !== 1'b0) begin
             protocol_fault("outputs not at their reset values during reset");
