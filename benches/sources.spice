@@ -1,24 +1,8 @@
 * sintrim testbench sources and loads
-.param code=8 iref=0.5u itrim=9.6n vth=0.72 ileak=0 tinj=100n
+.param code=8 ileak=0 tinj=100n
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
-
-* supplies; benches alter the PWL to ramp them
-VDDA vdda_source 0 pwl(0 {vdd} 1 {vdd})
-RDDA vdda_source vdda 2
-CDDA vdda 0 20p
-VDVDD dvdd_source 0 pwl(0 {dvdd} 1 {dvdd})
-RDVDD dvdd_source dvdd 2
-CDVDD dvdd 0 5p
-
-* chip-wide references, each with its source impedance
-IIREF vdda iref {iref}
-RIREF vdda iref 1g
-IITRIM vdda itrim {itrim}
-RITRIM vdda itrim 100g
-VVTH vth_source 0 pwl(0 {vth} 1 {vth})
-RVTH vth_source vth 2k
-CVTH vth 0 200f
+.include benches/supplies.spice
 
 * trim bits from logic through their drivers; benches alter the PWL to step codes
 VTRIM0 trim0_source 0 pwl(0 {dvdd*bit0} 1 {dvdd*bit0})

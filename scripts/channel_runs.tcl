@@ -33,10 +33,12 @@ proc sintrim::channel::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Deck of the channel in its testbench, on one header and netlist
+# Deck of the channel in a testbench, on one header and netlist, with the deck's
+# own lines ahead of the testbench
 # A copy of the injection MIM, at the size that the netlist holds between IN and
 # INJ, gives the run its Cinj: extraction renumbers the preamplifier's devices.
-proc sintrim::channel::write_deck {path title header netlist root} {
+proc sintrim::channel::write_deck {path title header netlist root
+        {environment channel_env.spice} {lines {}}} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
@@ -45,7 +47,10 @@ proc sintrim::channel::write_deck {path title header netlist root} {
     puts $channel $title
     puts $channel ".include \"$header\""
     puts $channel ".include \"$netlist\""
-    puts $channel ".include \"[file join $root benches channel_env.spice]\""
+    foreach line $lines {
+        puts $channel $line
+    }
+    puts $channel ".include \"[file join $root benches $environment]\""
     puts $channel ".options method=gear"
     puts $channel "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
     puts $channel ".end"
