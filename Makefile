@@ -11,7 +11,7 @@ corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1))
 at_options = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 samples = $(if $(filter 1,$(SEED)),2,$(SEED))
 
-.PHONY: all sim trim test signoff crossings layout drc lvs pex model
+.PHONY: all sim trim test signoff crossings layout drc lvs pex model cosim
 
 all: test
 
@@ -27,7 +27,7 @@ trim:
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples $(samples) -j 2
 	@cat build/signoff/sintrim.sim.trim/spec/trim/$(call corner_name,$(CORNER))_sample_$(SEED)/command.log
 
-test:
+test: cosim
 	tclsh tests/all.tcl
 
 signoff:
@@ -36,6 +36,21 @@ signoff:
 # Shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings:
 	tclsh scripts/crossings.tcl
+
+# Trim controller as a library for d_cosim, which the sar bench and the tests load
+# vlnggen names its library after a .v file, so one includes the SystemVerilog.
+COSIM := build/cosim/sintrim_trim_sar_cosim.so
+RTL := rtl/sintrim_trim_sar.sv rtl/sintrim_trim_sar_cosim.sv
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	printf '`include "%s"\n' $(abspath $(RTL)) > build/cosim/sintrim_trim_sar_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module sintrim_trim_sar_cosim \
+		sintrim_trim_sar_cosim.v < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "make cosim: vlnggen wrote no library" >&2; exit 1; }
 
 # Drawn blocks
 DRAWN := sintrim_trimdac sintrim_bias sintrim_preamp sintrim_disc

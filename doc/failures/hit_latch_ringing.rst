@@ -25,3 +25,19 @@ CI run of commit 61f8790 with the default method, and the dispersion after
 trim moved from 47.6 to 48.0 e- (``signoff sim signoff/sintrim.toml trim
 --corner ff_hot --samples 30``). The other benches keep the default method,
 because they carry no flip-flop state.
+
+The trim controller's co-simulation (``sar`` bench) met the same loss.
+ngspice lowers ``trtol`` from 7 to 1 in a circuit that holds XSPICE devices,
+and ``set xtrtol=7`` restores it, which halved the bench's transient at tt
+(53 against 97 s of CPU on mismatch sample 1, with the same code and the same
+waveforms within a few microvolts). At ss_cold on mismatch sample 1, though,
+the latch set at OUT's rising edge at 5.09 us and fell with OUT at 5.40 us,
+within one time step of 0.7 ns, so the controller missed the hit at code 12
+and kept that code, whose pulsed threshold is 623 e- (``signoff sim
+signoff/sintrim.toml sar --corner ss_cold --samples 2``). ``xtrtol=3`` lost
+it as well. With ``trtol`` at 1 the latch held and the controller ended at
+code 9, one below the DC code 10. The sar bench therefore leaves ``trtol`` at
+1, and a sample takes 106 to 125 s of CPU against the 90 s of the plan
+(tt with 5 samples and ss_cold with 2). The channel bench still runs at
+``trtol`` 7 with Gear. It kept the latch at the corners of CI, but its margin
+against this loss has not been measured.
