@@ -90,7 +90,8 @@ proc sintrim::trim::chip_settings {folder} {
     sintrim::session::stop session
     progress [format "ITRIM %.4g A, VTH %.6g V, pulsed minus DC %.1f e-, DC target %.1f e-" \
         $itrim $vth $offset $dcTarget]
-    dict create vdd $vdd dvdd $dvdd itrim $itrim vth $vth offset $offset dc_target $dcTarget
+    dict create vdd $vdd dvdd $dvdd itrim $itrim vth $vth offset $offset dc_target $dcTarget \
+        gain $gain
 }
 
 # DC thresholds of this sample at the chip-wide settings, and the code nearest the DC target
