@@ -28,6 +28,7 @@ proc Main {} {
     set folder [need SIGNOFF_DIR]
     set header [need SIGNOFF_HEADER]
     set netlist [need SIGNOFF_NETLIST]
+    set temperature [need SIGNOFF_TEMP]
     set osdi [sintrim::model::compile [file join $root model sintrim_channel.va] \
         [file join $folder sintrim_channel.osdi]]
 
@@ -40,33 +41,32 @@ proc Main {} {
     sintrim::session::stop session
 
     # preamplifier
-    Progress "preamplifier: noise, 2000 and 16000 e-"
+    Progress "preamplifier: noise, 2000, 8000 and 16000 e-"
     set deck [file join $folder preamp.sp]
     sintrim::model::block_deck $deck "sintrim preamplifier" $header $netlist preamp
     set session [sintrim::model::start $deck [file join $folder preamp.log]]
     set preamp [sintrim::model::preamp_run session $bias $folder]
     sintrim::session::stop session
 
-    # discriminator, resting 1000 e- below its trip
+    # discriminator
     Progress "discriminator: trip and delays"
     set deck [file join $folder disc.sp]
     sintrim::model::block_deck $deck "sintrim discriminator" $header $netlist disc
     set session [sintrim::model::start $deck [file join $folder disc.log]]
-    set rest [expr {1000 * [dict get $preamp gain]}]
-    set disc [sintrim::model::disc_run session [dict get $bias ib_disc] $rest]
+    set disc [sintrim::model::disc_run session [dict get $bias ib_disc] $preamp]
     sintrim::session::stop session
-    set vdd [dict get $disc vdd]
 
     # fit the model
     Progress "fitting the preamplifier"
-    set preampFit [sintrim::model::fit_preamp $osdi $preamp $bias $folder]
+    set preampFit [sintrim::model::fit_preamp $osdi $temperature $preamp $bias $folder]
     Progress "fitting the discriminator"
-    set discFit [sintrim::model::fit_disc $osdi $disc $vdd $rest [dict get $bias step] $folder]
+    set discFit [sintrim::model::fit_disc $osdi $temperature $disc [dict get $bias step] $folder]
     set preampParameters [dict get $preampFit parameters]
     set discParameters [dict merge [dict get $discFit parameters] \
         [dict create ivth [dict get $bias i_vth]]]
 
-    Progress "parameters beside their block runs"
+    Progress [format "parameters beside their block runs (%d and %d iterations)" \
+        [dict get $preampFit iterations] [dict get $discFit iterations]]
     set p $preampParameters
     set d $discParameters
     Beside ikrum [expr {[dict get $p ikrum] * 1e9}] nA "bias IB_KRUM, nA" \
@@ -75,8 +75,8 @@ proc Main {} {
         [expr {[dict get $preamp gain] * 1e6}]
     Beside gm [expr {[dict get $p gm] * 1e6}] uS "preamp pulse fit, rms % of height" \
         [dict get $preampFit rms_pct]
-    foreach name {n_krum ckd cks} scale {1 1e12 1e15} unit {"" pF fF} {
-        Beside $name [expr {[dict get $p $name] * $scale}] $unit "preamp pulses at 2000 and 16000 e-"
+    foreach name {tau_fold n_krum ckd cks} scale {1e9 1 1e12 1e15} unit {ns "" pF fF} {
+        Beside $name [expr {[dict get $p $name] * $scale}] $unit "preamp pulses at 2000, 8000 and 16000 e-"
     }
     Beside vbl [dict get $p vbl] V "bias VBL, V" [dict get $bias vbl]
     Beside vos_krum [expr {[dict get $p vos_krum] * 1e3}] mV "preamp PRE at rest, V" \
@@ -92,13 +92,13 @@ proc Main {} {
         [expr {[lindex [dict get $bias drops] 1] * 1e3}]
     Beside ivth [expr {[dict get $d ivth] * 1e9}] nA "DAC IB_DAC, nA" \
         [expr {[dict get $bias ib_dac] * 1e9}]
-    foreach name {gain1 swing1 tau1 gain2 tau2} scale {1 1 1e9 1 1e9} {
+    foreach name {gain1 swing1 tau1 gain2 tau2 tau2_fall} scale {1 1 1e9 1 1e9 1e9} {
         Beside $name [expr {[dict get $d $name] * $scale}] "" "disc delays on the events below"
     }
     set worstDelay 0.0
     foreach {blockLead blockTrail} [dict get $disc delays] {modelLead modelTrail} [dict get $discFit delays] \
-            event $sintrim::model::events {
-        Progress [format "  event %-22s lead %6.1f ns (block %6.1f), trail %6.1f ns (block %6.1f)" \
+            event [sintrim::model::event_labels] {
+        Progress [format "  %-24s lead %6.1f ns (block %6.1f), trail %6.1f ns (block %6.1f)" \
             $event $modelLead $blockLead $modelTrail $blockTrail]
         set worstDelay [expr {max($worstDelay, abs($modelLead - $blockLead), abs($modelTrail - $blockTrail))}]
     }
@@ -147,6 +147,7 @@ proc Main {} {
     figure block_gain_uv_per_e [expr {[dict get $preamp gain] * 1e6}]
     figure fit_gain_uv_per_e [expr {[dict get $preampFit gain] * 1e6}]
     figure gm_us [expr {[dict get $p gm] * 1e6}]
+    figure tau_fold_ns [expr {[dict get $p tau_fold] * 1e9}]
     figure preamp_fit_rms_pct [dict get $preampFit rms_pct]
     figure n_krum [dict get $p n_krum]
     figure ckd_pf [expr {[dict get $p ckd] * 1e12}]
@@ -165,6 +166,7 @@ proc Main {} {
     figure swing1_v [dict get $d swing1]
     figure tau2_ns [expr {[dict get $d tau2] * 1e9}]
     figure gain2 [dict get $d gain2]
+    figure tau2_fall_ns [expr {[dict get $d tau2_fall] * 1e9}]
     figure disc_delay_error_ns $worstDelay
     figure cpu_s [cpu_seconds]
 }

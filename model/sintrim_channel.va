@@ -7,6 +7,7 @@
 //
 // The amplifier is a transconductor gm from IN into PRE's capacitance cout, so
 // that the loop closed through cf and the input capacitance gives the rise.
+// The folding node adds a pole of its own, tau_fold.
 // The Krummenacher pair shares ikrum between ia, drawn from IN, and ib, drawn
 // from the leakage mirror, in the ratio exp(2x), x = v / 2 n UT, as two devices
 // in weak inversion do. Settled, ib - ia is ikrum tanh(x). Their common source
@@ -18,13 +19,14 @@
 module sintrim_preamp_model(in, pre, vssa);
     inout in, pre, vssa;
     electrical in, pre, vssa;
-    electrical source, mirror;
+    electrical fold, source, mirror;
 
     parameter real cf = 20e-15 from (0:inf);
     parameter real ikrum = 16e-9 from (0:inf);
     parameter real cin = 60e-15 from [0:inf);
     parameter real cout = 300e-15 from (0:inf);
     parameter real gm = 40e-6 from (0:inf);
+    parameter real tau_fold = 3e-9 from (0:inf);
     parameter real gain_dc = 1000 from (1:inf);
     parameter real vin_rest = 0.53;
     parameter real vbl = 0.507;
@@ -47,7 +49,9 @@ module sintrim_preamp_model(in, pre, vssa);
         // charge amplifier
         I(in, vssa) <+ ddt(cin * V(in, vssa));
         I(in, pre) <+ ddt(cf * V(in, pre));
-        I(pre, vssa) <+ gm * (V(in, vssa) - vin_rest) + gm / gain_dc * (V(pre, vssa) - vbl);
+        I(fold, vssa) <+ V(fold, vssa) - (V(in, vssa) - vin_rest);
+        I(fold, vssa) <+ ddt(tau_fold * V(fold, vssa));
+        I(pre, vssa) <+ gm * V(fold, vssa) + gm / gain_dc * (V(pre, vssa) - vbl);
         I(pre, vssa) <+ ddt(cout * V(pre, vssa));
 
         // Krummenacher pair, its common source lagging ln(cosh(x))
@@ -79,8 +83,11 @@ endmodule
 // code. The first stage is a transconductance that
 // tanh bounds at swing1, into a capacitance, so that x1 follows
 // swing1 tanh(gain1 vd / swing1) with the time constant tau1. The second stage
-// does the same from x1 to a level between -1 and 1 with tau2, and the output
-// stage drives OUT from rail to rail through rout.
+// is a current into a capacitance that the rails bound: x2 integrates
+// tanh(gain2 x1) between -1 and 1, over tau2 upwards and tau2_fall downwards,
+// as Z charges from its rail, so that the delay grows as the input's slope
+// falls. The output stage switches as x2
+// crosses zero and drives OUT from rail to rail through rout.
 module sintrim_disc_model(pre, vth, trim0, trim1, trim2, trim3, out, vdda, vssa);
     inout pre, vth, trim0, trim1, trim2, trim3, out, vdda, vssa;
     electrical pre, vth, trim0, trim1, trim2, trim3, out, vdda, vssa;
@@ -94,13 +101,15 @@ module sintrim_disc_model(pre, vth, trim0, trim1, trim2, trim3, out, vdda, vssa)
     parameter real tau1 = 100e-9 from (0:inf);
     parameter real gain2 = 100 from (0:inf);
     parameter real tau2 = 10e-9 from (0:inf);
+    parameter real tau2_fall = 10e-9 from (0:inf);
     parameter real rout = 5e3 from (0:inf);
+    parameter real sharpness = 0.05 from (0:inf);
     parameter real vlogic = 0.05 from (0:inf);
 
     // internal states carry currents through this resistance
     localparam real rstate = 1e6;
 
-    real half, code, vref, vd;
+    real half, code, vref, vd, drive, rate;
 
     analog begin
         half = V(vdda, vssa) / 2;
@@ -118,11 +127,13 @@ module sintrim_disc_model(pre, vth, trim0, trim1, trim2, trim3, out, vdda, vssa)
         I(x1, vssa) <+ (V(x1, vssa) - swing1 * tanh(gain1 * vd / swing1)) / rstate;
         I(x1, vssa) <+ ddt(tau1 / rstate * V(x1, vssa));
 
-        // second stage
-        I(x2, vssa) <+ (V(x2, vssa) - tanh(gain2 * V(x1, vssa))) / rstate;
-        I(x2, vssa) <+ ddt(tau2 / rstate * V(x2, vssa));
+        // second stage, an integrator that the rails bound at -1 and 1
+        drive = tanh(gain2 * V(x1, vssa));
+        rate = (1 + drive) / (2 * tau2) + (1 - drive) / (2 * tau2_fall);
+        I(x2, vssa) <+ (pow(V(x2, vssa), 9) - drive) * rate / rstate;
+        I(x2, vssa) <+ ddt(V(x2, vssa) / rstate);
 
         // output stage to the rails
-        I(out, vssa) <+ (V(out, vssa) - half * (1 + V(x2, vssa))) / rout;
+        I(out, vssa) <+ (V(out, vssa) - half * (1 + tanh(V(x2, vssa) / sharpness))) / rout;
     end
 endmodule

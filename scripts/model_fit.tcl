@@ -108,18 +108,25 @@ proc sintrim::fit::SumOfSquares {values} {
 # The command gets a list of parameter values and returns the residuals. The
 # search runs on the logarithms of the parameters, so that every one stays
 # positive and a step is a ratio. The Jacobian is taken by forward
-# differences of 1 % in each parameter. It stops after a count of
+# differences of 1 % in each parameter. Bounds, where given, hold every
+# parameter between its lower and upper value. It stops after a count of
 # iterations, or when a step no longer lowers the sum of squares by the
 # relative tolerance. Returns a dict of the parameters, the sum of squares
 # and the iterations used.
 proc sintrim::fit::levenberg_marquardt {command start args} {
     set iterations 20
     set tolerance 1e-4
+    set lower {}
+    set upper {}
     foreach {option value} $args {
         switch -- $option {
             -iterations { set iterations $value }
             -tolerance { set tolerance $value }
-            default { error "unknown option \"$option\": should be -iterations or -tolerance" }
+            -lower { set lower $value }
+            -upper { set upper $value }
+            default {
+                error "unknown option \"$option\": should be -iterations, -tolerance, -lower or -upper"
+            }
         }
     }
     if {![string is entier -strict $iterations] || $iterations < 1} {
@@ -136,6 +143,14 @@ proc sintrim::fit::levenberg_marquardt {command start args} {
     if {$size == 0} {
         error "no parameters to fit"
     }
+    set floors [Bounds $lower $size -Inf lower]
+    set ceilings [Bounds $upper $size Inf upper]
+    foreach floor $floors ceiling $ceilings {
+        if {$floor >= $ceiling} {
+            error "a lower bound is not below its upper bound"
+        }
+    }
+    set logs [Clamp $logs $floors $ceilings]
     set delta [expr {log(1.01)}]
 
     set residuals [Residuals $command [Exponentials $logs] -1]
@@ -193,6 +208,7 @@ proc sintrim::fit::levenberg_marquardt {command start args} {
                 # limit a step to a factor of 3 in any parameter
                 lappend trial [expr {$value + max(-1.1, min(1.1, $change))}]
             }
+            set trial [Clamp $trial $floors $ceilings]
             set trialResiduals [Residuals $command [Exponentials $trial] $count]
             set trialCost [SumOfSquares $trialResiduals]
             if {$trialCost < $cost} {
@@ -214,6 +230,28 @@ proc sintrim::fit::levenberg_marquardt {command start args} {
         }
     }
     dict create parameters [Exponentials $logs] cost $cost iterations $used
+}
+
+# Logarithms of bounds, or a fill where none are given
+proc sintrim::fit::Bounds {values size fill what} {
+    if {[llength $values] == 0} {
+        return [lrepeat $size $fill]
+    }
+    if {[llength $values] != $size} {
+        error "$what bounds have [llength $values] values for $size parameters"
+    }
+    lmap value [Numbers $values "$what bound"] {
+        if {$value <= 0} {
+            error "$what bounds must be positive, got $value"
+        }
+        expr {log($value)}
+    }
+}
+
+proc sintrim::fit::Clamp {logs floors ceilings} {
+    lmap value $logs floor $floors ceiling $ceilings {
+        expr {min(max($value, $floor), $ceiling)}
+    }
 }
 
 proc sintrim::fit::Exponentials {logs} {

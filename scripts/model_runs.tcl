@@ -14,32 +14,35 @@ namespace eval sintrim::model {
     variable root [file dirname $scripts]
 
     # Preamplifier parameters that the fit moves, with their starts
-    variable preampFitted {cf 20e-15 gm 40e-6 n_krum 1.4 ikrum 16e-9 ckd 1e-12 cks 100e-15}
+    variable preampFitted {cf 20e-15 gm 40e-6 tau_fold 3e-9 n_krum 1.4 ikrum 16e-9 ckd 1e-12
+        cks 100e-15}
 
     # Estimates that the fit leaves alone, because the rise fixes only their
     # combination with gm: the input device's capacitance and PRE's load, which
     # is mostly the discriminator's pair
     variable preampFixed {cin 60e-15 cout 300e-15 gain_dc 1000 n_mirror 1.3}
 
-    variable discFitted {gain1 10 swing1 0.4 tau1 60e-9 gain2 5 tau2 40e-9}
+    # The first stage's gain and swing are bounded to what the block can do:
+    # a low-gain stage whose outputs stay between the rails.
+    variable discFitted {gain1 20 swing1 0.7 tau1 40e-9 gain2 10 tau2 30e-9 tau2_fall 30e-9}
+    variable discLower {1 0.02 1e-9 0.1 1e-9 1e-9}
+    variable discUpper {50 1.0 500e-9 1000 500e-9 500e-9}
 
     # Discriminator events: rise slope and fall slope in V/us, peak above the
     # trip in V, hold at the peak in ns. Each starts and ends at the rest level
-    # of a 1000 e- threshold.
+    # of a 1000 e- threshold. The preamplifier's own pulses follow them.
     variable events {
-        {0.5 0.002 300 0.5}
-        {0.5 0.005 300 0.5}
-        {0.5 0.02 300 0.5}
-        {0.5 0.1 300 0.5}
-        {0.2 0.007 0 0.04}
-        {3 0.1 100 0.25}
+        {0.5 0.002 200 0.5}
+        {0.5 0.005 200 0.5}
+        {0.5 0.02 200 0.5}
+        {0.5 0.1 200 0.5}
     }
 
     # Unit noise densities of the model's three sources
     variable noiseUnits {en 1e-9 en_flicker 1e-6 in_white 1e-15}
 
     # Charges of the preamplifier's block runs and their lengths
-    variable preampCharges {2000 0.8e-6 16000 1.5e-6}
+    variable preampCharges {2000 0.8e-6 8000 1.2e-6 16000 1.5e-6}
 }
 
 proc sintrim::model::Run {sessionVariable command} {
@@ -188,8 +191,9 @@ proc sintrim::model::Peak {times values} {
     tcl::mathfunc::max {*}$values
 }
 
-# Discriminator alone: DC trip, then delays on the events
-proc sintrim::model::disc_run {sessionVariable ibDisc restBelowTrip} {
+# Discriminator alone: DC trip, then delays on the events and on the
+# preamplifier's pulses, PRE resting 1000 e- below the trip
+proc sintrim::model::disc_run {sessionVariable ibDisc preamp} {
     upvar 1 $sessionVariable session
     Run session "alter iddisc dc = $ibDisc"
     Run session op
@@ -204,14 +208,44 @@ proc sintrim::model::disc_run {sessionVariable ibDisc restBelowTrip} {
     set crossing [Measure session trip "when v(d_out)=[expr {$vdd / 2}] rise=1 from=2u"]
     set vos [expr {$low + ($crossing - 2e-6) * 1000 - $ref}]
 
-    set delays [EventDelays session d_pre d_out [expr {$ref + $vos}] $vdd $restBelowTrip]
-    dict create vos $vos ref $ref vdd $vdd delays $delays
+    set stimulus [Stimulus $preamp]
+    set delays [EventDelays session d_pre d_out [expr {$ref + $vos}] $vdd $stimulus]
+    dict create vos $vos ref $ref vdd $vdd delays $delays stimulus $stimulus
 }
 
-# PWL of the discriminator events about a trip level, and their windows
-proc sintrim::model::EventWave {trip restBelowTrip} {
+# Rest level and the preamplifier's pulses, base removed, every 5 ns
+proc sintrim::model::Stimulus {preamp} {
+    variable injectAt
+    set pulses {}
+    foreach charge {2000 16000} {
+        lassign [dict get $preamp trace_$charge] times values
+        set base [Base $times $values]
+        set samples {}
+        for {set index 0} {$injectAt + $index * 5e-9 <= [lindex $times end]} {incr index} {
+            lappend samples [expr {$injectAt + $index * 5e-9}]
+        }
+        set heights [lmap value [resample $times $values $samples] {expr {$value - $base}}]
+        set shifted [lmap time $samples {expr {$time - $injectAt}}]
+        dict set pulses $charge [list $shifted $heights]
+    }
+    dict create rest [expr {1000 * [dict get $preamp gain]}] pulses $pulses
+}
+
+# Labels of the events and pulses, in their order
+proc sintrim::model::event_labels {} {
     variable events
-    set rest [expr {-$restBelowTrip}]
+    set labels {}
+    foreach event $events {
+        lassign $event rise peak
+        lappend labels [format "step to %g mV" [expr {$peak * 1e3}]]
+    }
+    lappend labels "preamp pulse, 2000 e-" "preamp pulse, 16000 e-"
+}
+
+# PWL of the events and pulses about a trip level, and their windows
+proc sintrim::model::EventWave {trip stimulus} {
+    variable events
+    set rest [expr {-[dict get $stimulus rest]}]
     set points [list 0 [expr {$trip + $rest}]]
     set start 0.5e-6
     set windows {}
@@ -226,16 +260,25 @@ proc sintrim::model::EventWave {trip restBelowTrip} {
         lappend windows [list $start [expr {$bottom + 0.4e-6}]]
         set start [expr {$bottom + 0.6e-6}]
     }
+    dict for {charge pulse} [dict get $stimulus pulses] {
+        lassign $pulse times heights
+        foreach time $times height $heights {
+            lappend points [expr {$start + $time}] [expr {$trip + $rest + $height}]
+        }
+        set bottom [expr {$start + [lindex $times end]}]
+        lappend windows [list $start $bottom]
+        set start [expr {$bottom + 0.6e-6}]
+    }
     list $points $windows $start
 }
 
 # Leading and trailing delay of OUT on each event, in ns
 # An edge of OUT that a model misses, while the fit tries parameters, counts
 # as a delay of "missing" ns; without it a missing edge is an error.
-proc sintrim::model::EventDelays {sessionVariable input output trip vdd restBelowTrip
+proc sintrim::model::EventDelays {sessionVariable input output trip vdd stimulus
         {source vdpre} {missing ""}} {
     upvar 1 $sessionVariable session
-    lassign [EventWave $trip $restBelowTrip] points windows stop
+    lassign [EventWave $trip $stimulus] points windows stop
     Run session "alter @$source\[pwl\] = \[ $points \]"
     Run session "tran 1n $stop"
     set half [expr {$vdd / 2}]
@@ -263,9 +306,10 @@ proc sintrim::model::EventDelays {sessionVariable input output trip vdd restBelo
 }
 
 # Model deck of the preamplifier alone, as its block bench drives it
-proc sintrim::model::preamp_model_deck {path osdi cinj parameters} {
+proc sintrim::model::preamp_model_deck {path osdi temperature cinj parameters} {
     set channel [open $path w]
     puts $channel "sintrim preamplifier model"
+    puts $channel ".temp $temperature"
     puts $channel "VINJ inj_source 0 pulse(0.9 0.9 100n 2n 2n 1 2)"
     puts $channel "RINJ inj_source inj 1k"
     puts $channel "CINJ in inj $cinj"
@@ -281,9 +325,10 @@ proc sintrim::model::preamp_model_deck {path osdi cinj parameters} {
 }
 
 # Model deck of the discriminator alone
-proc sintrim::model::disc_model_deck {path osdi vdd ref parameters} {
+proc sintrim::model::disc_model_deck {path osdi temperature vdd ref parameters} {
     set channel [open $path w]
     puts $channel "sintrim discriminator model"
+    puts $channel ".temp $temperature"
     puts $channel "VDDA vdda 0 $vdd"
     puts $channel "VVTH vth 0 $ref"
     puts $channel "VPRE pre_source 0 pwl(0 $ref 1 $ref)"
@@ -358,8 +403,9 @@ proc sintrim::model::PulseTargets {times values} {
     list $kept $targets [expr {$top - $base}]
 }
 
-# Residuals of the preamplifier model against the block's pulses, in parts of
-# each pulse's height
+# Residuals of the preamplifier model against the block's pulses
+# Each sample's error is taken over its own height plus a tenth of the pulse's,
+# so that the samples near a threshold, where ToT is decided, count most.
 proc sintrim::model::PreampResiduals {context values} {
     set session [dict get $context session]
     set parameters [dict create]
@@ -374,14 +420,22 @@ proc sintrim::model::PreampResiduals {context values} {
         lassign [dict get $pulses $charge] modelTimes modelValues
         set base [Base $modelTimes $modelValues]
         foreach model [resample $modelTimes $modelValues $times] value $values {
-            lappend residuals [expr {($model - $base - $value) / $height}]
+            lappend residuals [expr {($model - $base - $value) / (abs($value) + 0.1 * $height)}]
+        }
+
+        # The peak at 2000 e- sets the gain, and so the threshold in mV, so it
+        # weighs as ten samples.
+        if {$charge == 2000} {
+            set peak [expr {[Peak $modelTimes $modelValues] - $base}]
+            lappend residuals [expr {10 * ($peak / $height - 1)}]
         }
     }
     return $residuals
 }
 
 # Fit the preamplifier model to the block's pulses
-proc sintrim::model::fit_preamp {osdi block bias folder} {
+proc sintrim::model::fit_preamp {osdi temperature block bias folder} {
+    variable preampCharges
     variable preampFitted
     variable preampFixed
     set cinj [dict get $block cinj]
@@ -389,17 +443,17 @@ proc sintrim::model::fit_preamp {osdi block bias folder} {
         vin_rest [dict get $block in_rest] \
         vos_krum [expr {[dict get $block pre_rest] - [dict get $bias vbl]}]]]
     set deck [file join $folder preamp_model.sp]
-    preamp_model_deck $deck $osdi $cinj [dict merge $fixed $preampFitted]
+    preamp_model_deck $deck $osdi $temperature $cinj [dict merge $fixed $preampFitted]
     set session [start $deck [file join $folder preamp_model.log]]
 
     set targets [dict create]
-    foreach charge {2000 16000} {
+    foreach {charge stop} $preampCharges {
         dict set targets $charge [PulseTargets {*}[dict get $block trace_$charge]]
     }
     set context [dict create session $session cinj $cinj folder $folder \
         names [dict keys $preampFitted] targets $targets]
     set fit [levenberg_marquardt [list ::sintrim::model::PreampResiduals $context] \
-        [dict values $preampFitted] -iterations 25]
+        [dict values $preampFitted] -iterations 15 -tolerance 1e-3]
     set parameters $fixed
     foreach name [dict keys $preampFitted] value [dict get $fit parameters] {
         dict set parameters $name $value
@@ -475,6 +529,9 @@ proc sintrim::model::ModelNoise {sessionVariable folder} {
 }
 
 # Residuals of the discriminator model's delays, in units of 10 ns
+# The preamplifier's pulses, the last four delays, decide ToT, so they weigh
+# three times as much as the steps, and what the discriminator adds to ToT on
+# each pulse, trailing less leading delay, weighs five times.
 proc sintrim::model::DiscResiduals {context values} {
     set session [dict get $context session]
     set parameters [dict create]
@@ -483,33 +540,49 @@ proc sintrim::model::DiscResiduals {context values} {
     }
     SetModel session sintrim_disc_fit $parameters
     set delays [EventDelays session pre out [dict get $context trip] [dict get $context vdd] \
-        [dict get $context rest] vpre 1000.0]
+        [dict get $context stimulus] vpre 1000.0]
     set residuals {}
+    set first [expr {[llength $delays] - 4}]
+    set index 0
     foreach model $delays block [dict get $context delays] {
-        lappend residuals [expr {($model - $block) / 10.0}]
+        set weight [expr {$index >= $first ? 3.0 : 1.0}]
+        lappend residuals [expr {$weight * ($model - $block) / 10.0}]
+        incr index
+    }
+    set blockDelays [dict get $context delays]
+    foreach lead {0 2} {
+        set at [expr {$first + $lead}]
+        set modelAdded [expr {[lindex $delays $at+1] - [lindex $delays $at]}]
+        set blockAdded [expr {[lindex $blockDelays $at+1] - [lindex $blockDelays $at]}]
+        lappend residuals [expr {5.0 * ($modelAdded - $blockAdded) / 10.0}]
     }
     return $residuals
 }
 
 # Fit the discriminator model to the block's delays
-proc sintrim::model::fit_disc {osdi block vdd restBelowTrip step folder} {
+proc sintrim::model::fit_disc {osdi temperature block step folder} {
     variable discFitted
+    variable discLower
+    variable discUpper
     set ref [dict get $block ref]
     set fixed [dict create vos [dict get $block vos] step $step]
     set deck [file join $folder disc_model.sp]
-    disc_model_deck $deck $osdi $vdd $ref [dict merge $fixed $discFitted]
+    set vdd [dict get $block vdd]
+    disc_model_deck $deck $osdi $temperature $vdd $ref [dict merge $fixed $discFitted]
     set session [start $deck [file join $folder disc_model.log]]
     set context [dict create session $session names [dict keys $discFitted] \
-        trip [expr {$ref + [dict get $block vos]}] vdd $vdd rest $restBelowTrip \
+        trip [expr {$ref + [dict get $block vos]}] vdd $vdd stimulus [dict get $block stimulus] \
         delays [dict get $block delays]]
     set fit [levenberg_marquardt [list ::sintrim::model::DiscResiduals $context] \
-        [dict values $discFitted] -iterations 25]
+        [dict values $discFitted] -iterations 15 -tolerance 1e-3 \
+        -lower $discLower -upper $discUpper]
     set parameters $fixed
     foreach name [dict keys $discFitted] value [dict get $fit parameters] {
         dict set parameters $name $value
     }
     SetModel session sintrim_disc_fit $parameters
-    set delays [EventDelays session pre out [dict get $context trip] $vdd $restBelowTrip vpre]
+    set delays [EventDelays session pre out [dict get $context trip] $vdd \
+        [dict get $block stimulus] vpre]
     sintrim::session::stop session
     dict create parameters $parameters delays $delays iterations [dict get $fit iterations]
 }

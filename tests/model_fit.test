@@ -89,6 +89,26 @@ test lm-1.3 {the sum of squares at the answer is near zero} -body {
         -iterations 50 -tolerance 1e-12] cost
 } -match near -result {0 1e-10}
 
+test lm-1.4 {a bound holds the time constant below the answer} -body {
+    lindex [dict get [levenberg_marquardt [list DecayResiduals $decayTarget] {0.006 100e-9} \
+        -iterations 50 -tolerance 1e-12 -lower {1e-3 10e-9} -upper {1 150e-9}] parameters] 1
+} -match close -result {150e-9 1e-9}
+
+test lm-1.5 {a start outside the bounds is brought inside} -body {
+    set tau [lindex [dict get [levenberg_marquardt [list DecayResiduals $decayTarget] \
+        {0.013 900e-9} -iterations 1 -lower {1e-3 10e-9} -upper {1 500e-9}] parameters] 1]
+    expr {$tau <= 500e-9 * (1 + 1e-12) && $tau > 100e-9}
+} -result 1
+
+test lm-2.5 {crossed bounds are an error} -body {
+    levenberg_marquardt [list DecayResiduals $decayTarget] {0.013 180e-9} \
+        -lower {1 1} -upper {0.1 2}
+} -returnCodes error -match glob -result {*not below*}
+
+test lm-2.6 {bounds of the wrong length are an error} -body {
+    levenberg_marquardt [list DecayResiduals $decayTarget] {0.013 180e-9} -lower {1}
+} -returnCodes error -match glob -result {*2 parameters*}
+
 test lm-2.1 {a parameter at zero is an error} -body {
     levenberg_marquardt [list DecayResiduals $decayTarget] {0 180e-9}
 } -returnCodes error -match glob -result {*positive*}
