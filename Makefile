@@ -59,6 +59,7 @@ drc lvs pex: layout
 	done
 	$(if $(UNDRAWN),@echo "make $@: not drawn yet: $(UNDRAWN)" >&2)
 
+# Model against the transistors at one corner, its parameters beside their block runs
 model:
-	@echo "make model: the Verilog-A model is not written yet (signoff/pending: model, sintrim:spec:model_tot)" >&2
-	@exit 1
+	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
+	@cat build/signoff/sintrim.sim.model/spec/model/$(call corner_name,$(CORNER))/command.log

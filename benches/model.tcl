@@ -7,7 +7,7 @@ namespace import sintrim::channel::need sintrim::channel::figure sintrim::channe
 namespace import sintrim::fit::worst_error_pct sintrim::fit::linearity_pct
 
 set charges {2000 4000 8000 16000}
-set stops {0.8e-6 1.0e-6 1.8e-6 1.8e-6}
+set stops {1.2e-6 1.5e-6 2.5e-6 2.5e-6}
 
 proc Progress {text} {
     global started

@@ -41,13 +41,22 @@ namespace eval sintrim::model {
     # Unit noise densities of the model's three sources
     variable noiseUnits {en 1e-9 en_flicker 1e-6 in_white 1e-15}
 
-    # Charges of the preamplifier's block runs and their lengths
-    variable preampCharges {2000 0.8e-6 8000 1.2e-6 16000 1.5e-6}
+    # Charges of the preamplifier's block runs and their lengths, long enough
+    # for a discharge current half its value
+    variable preampCharges {2000 1.5e-6 8000 2.0e-6 16000 2.5e-6}
 }
 
+# Run a command; an "Error" line voids it too, such as a model parameter
+# that altermod does not know, and so does an alter that ngspice cuts short
 proc sintrim::model::Run {sessionVariable command} {
     upvar 1 $sessionVariable session
-    sintrim::session::run session $command
+    set output [sintrim::session::run session $command]
+    foreach line $output {
+        if {[regexp {^\s*(Error|ERROR)\y|too many args} $line]} {
+            error "ngspice failed on \"$command\": $line"
+        }
+    }
+    return $output
 }
 
 proc sintrim::model::Value {sessionVariable expression} {
@@ -171,7 +180,7 @@ proc sintrim::model::preamp_run {sessionVariable bias folder} {
     foreach {charge stop} $preampCharges {
         set level [sintrim::channel::step_volts $charge [dict get $result cinj]]
         Run session "alter @vpinj\[pulse\] = \[ 0.9 $level $injectAt 2n 2n 1 2 \]"
-        Run session "tran 0.5n $stop"
+        Run session "tran 1n $stop"
         set file [file join $folder preamp_$charge.txt]
         Run session "wrdata $file v(p_pre)"
         set trace [read_wrdata $file]
@@ -213,22 +222,44 @@ proc sintrim::model::disc_run {sessionVariable ibDisc preamp} {
     dict create vos $vos ref $ref vdd $vdd delays $delays stimulus $stimulus
 }
 
-# Rest level and the preamplifier's pulses, base removed, every 5 ns
+# Rest level and the preamplifier's pulses, base removed, every 5 ns until
+# 200 ns after each has fallen below 500 e-, well past OUT's trailing edge;
+# ngspice's alter takes a limited count of PWL points.
 proc sintrim::model::Stimulus {preamp} {
     variable injectAt
+    set rest [expr {1000 * [dict get $preamp gain]}]
     set pulses {}
     foreach charge {2000 16000} {
         lassign [dict get $preamp trace_$charge] times values
         set base [Base $times $values]
+        set top [Peak $times $values]
         set samples {}
         for {set index 0} {$injectAt + $index * 5e-9 <= [lindex $times end]} {incr index} {
             lappend samples [expr {$injectAt + $index * 5e-9}]
         }
-        set heights [lmap value [resample $times $values $samples] {expr {$value - $base}}]
-        set shifted [lmap time $samples {expr {$time - $injectAt}}]
+        set shifted {}
+        set heights {}
+        set peaked 0
+        set fallen ""
+        foreach time $samples value [resample $times $values $samples] {
+            set height [expr {$value - $base}]
+            lappend shifted [expr {$time - $injectAt}]
+            lappend heights $height
+            if {$height >= 0.99 * ($top - $base)} {
+                set peaked 1
+            } elseif {$peaked && $fallen eq "" && $height < $rest / 2} {
+                set fallen $time
+            }
+            if {$fallen ne "" && $time > $fallen + 200e-9} {
+                break
+            }
+        }
+        if {$fallen eq "" || $time <= $fallen + 200e-9} {
+            error "the preamplifier's pulse at $charge e- does not fall below 500 e- within the run"
+        }
         dict set pulses $charge [list $shifted $heights]
     }
-    dict create rest [expr {1000 * [dict get $preamp gain]}] pulses $pulses
+    dict create rest $rest pulses $pulses
 }
 
 # Labels of the events and pulses, in their order
@@ -644,12 +675,14 @@ proc sintrim::model::set_threshold {sessionVariable pre} {
 }
 
 # OUT's width after an injection, in s; OUT must rise and fall within the run
+# A step of 1 ns places OUT's edges to a small part of a nanosecond and lets
+# the runs last long enough for a discharge current half its value.
 proc sintrim::model::tot {sessionVariable setting electrons stop} {
     upvar 1 $sessionVariable session
     variable injectAt
     set level [sintrim::channel::step_volts $electrons [dict get $setting cinj]]
     Run session "alter @vinj\[pulse\] = \[ 0.9 $level $injectAt 2n 2n 1 2 \]"
-    Run session "tran 0.5n $stop"
+    Run session "tran 1n $stop"
     set half [expr {[dict get $setting vdd] / 2}]
     set rise [Measure session out_rise "when v(out)=$half rise=1 from=$injectAt"]
     set fall [Measure session out_fall "when v(out)=$half fall=1 from=$rise"]
