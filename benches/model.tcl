@@ -130,6 +130,8 @@ proc Main {} {
     sintrim::session::stop session
 
     # figures
+    # Linearity is the worst distance of the model's ToT from its least-squares
+    # line over the four charges, in percent of the line at that charge.
     figure tot_error_pct [worst_error_pct $modelTots $tots]
     figure tot_linearity_pct [linearity_pct $charges $modelTots]
     figure tot_16k_us [expr {[lindex $modelTots end] * 1e6}]
