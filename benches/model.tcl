@@ -73,7 +73,7 @@ proc Main {} {
         [expr {[dict get $bias ib_krum] * 1e9}]
     Beside cf [expr {[dict get $p cf] * 1e15}] fF "preamp gain, uV/e-" \
         [expr {[dict get $preamp gain] * 1e6}]
-    Beside gm [expr {[dict get $p gm] * 1e6}] uS "preamp pulse fit, rms % of height" \
+    Beside gm [expr {[dict get $p gm] * 1e6}] uS "preamp pulse fit, weighted rms %" \
         [dict get $preampFit rms_pct]
     foreach name {tau_fold n_krum ckd cks} scale {1e9 1 1e12 1e15} unit {ns "" pF fF} {
         Beside $name [expr {[dict get $p $name] * $scale}] $unit "preamp pulses at 2000, 8000 and 16000 e-"
