@@ -8,7 +8,7 @@ namespace eval sintrim::session {
 
     # Lines that void a run
     variable failures {
-        {^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)}
+        {^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)}
         {^\s*error:}
         {simulation\(s\) aborted}
         {Timestep too small}
