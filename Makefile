@@ -11,7 +11,7 @@ corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1))
 at_options = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 samples = $(if $(filter 1,$(SEED)),2,$(SEED))
 
-.PHONY: all sim trim test signoff crossings layout drc lvs pex model logic flow cosim
+.PHONY: all sim trim test signoff crossings layout drc lvs pex model macro logic flow cosim plots
 
 all: test
 
@@ -85,3 +85,15 @@ drc lvs pex: layout
 model:
 	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
 	@cat build/signoff/sintrim.sim.model/spec/model/$(call corner_name,$(CORNER))/command.log
+
+# Macro-pixel of 2 by 8 model channels at one corner, each pixel's mismatch from
+# its own seed, trimmed as the trim bench trims
+macro:
+	signoff sim $(CONFIG) macro --corner $(call corner_name,$(CORNER))
+	@grep -v '^ *$$' build/signoff/sintrim.sim.macro/spec/macro/$(call corner_name,$(CORNER))/command.log | tail -n 24
+
+# Datasheet curves from a finished sign-off run, with gnuplot; RUN names that run
+# in each picture's title
+RUN ?= this tree
+plots:
+	tclsh scripts/datasheet_plots.tcl build/signoff/sintrim doc "sign-off run of $(RUN)"

@@ -103,7 +103,12 @@ proc Names {prefix count} {
     return $names
 }
 
-# Deck of the whole array, one model channel a pixel, on one VTH line
+# Deck of the whole array, one model channel a pixel
+# Each pixel takes model cards of its own, because ngspice does not carry
+# instance parameters into OSDI devices reliably. Each pixel also reaches the
+# VTH source through an impedance of its own, as the single channel does on
+# the bench, so that the array's VTH current does not move the settings taken
+# on one channel.
 proc WriteArrayDeck {path osdi header netlist settings preamp pixels} {
     global root
     set channel [open $netlist r]
@@ -115,17 +120,26 @@ proc WriteArrayDeck {path osdi header netlist settings preamp pixels} {
         ".include \"$header\"" \
         ".include \"[file join $root benches supplies.spice]\"" \
         ".include \"[file join $root benches macro_env.spice]\"" \
-        ".model sintrim_preamp_fit sintrim_preamp_model [sintrim::model::ModelText $preamp]" \
-        ".model sintrim_disc_fit sintrim_disc_model [sintrim::model::ModelText $disc]" \
         "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"]
     set pixel 1
     foreach parameters $pixels {
+        set preampCard [dict replace $preamp cf [dict get $parameters cf]]
+        set discCard [dict replace $disc vos [dict get $parameters vos] step [dict get $parameters step]]
         lappend lines "* pixel $pixel" \
-            [format "XPIXEL%d in%d inj%d vth out%d clk rstb trim%d_0 trim%d_1 trim%d_2 trim%d_3 vdda dvdd macro_pixel cinj_w=%s cinj_l=%s cf=%.6g vos=%.6g step=%.6g" \
-                $pixel $pixel $pixel $pixel $pixel $pixel $pixel $pixel $width $length \
-                [dict get $parameters cf] [dict get $parameters vos] [dict get $parameters step]] \
+            ".model preamp$pixel sintrim_preamp_model [sintrim::model::ModelText $preampCard]" \
+            ".model disc$pixel sintrim_disc_model [sintrim::model::ModelText $discCard]" \
+            "NPRE$pixel in$pixel pre$pixel 0 preamp$pixel" \
+            "NDISC$pixel pre$pixel vth$pixel trim${pixel}_0 trim${pixel}_1 trim${pixel}_2 trim${pixel}_3 out$pixel vdda 0 disc$pixel" \
+            "XCINJ$pixel in$pixel inj$pixel sky130_fd_pr__cap_mim_m3_1 w=$width l=$length" \
+            "CSENSOR$pixel in$pixel 0 100f" \
+            "RVTH$pixel vth_source vth$pixel 2k" \
+            "CVTH$pixel vth$pixel 0 200f" \
             "VINJ$pixel inj${pixel}_source 0 pulse(0.9 0.9 1 2n 2n 1 2)" \
-            "RINJ$pixel inj${pixel}_source inj$pixel 1k"
+            "RINJ$pixel inj${pixel}_source inj$pixel 1k" \
+            "XTOT$pixel clk out$pixel 0 0 dvdd dvdd qtot$pixel sky130_fd_sc_hd__dfxtp_1" \
+            "XHIT$pixel out$pixel dvdd rstb 0 0 dvdd dvdd hit$pixel sky130_fd_sc_hd__dfrtp_1" \
+            "CQTOT$pixel qtot$pixel 0 2f" \
+            "CHIT$pixel hit$pixel 0 2f"
         foreach bit {0 1 2 3} {
             lappend lines "VTRIM${pixel}_$bit trim${pixel}_${bit}_source 0 pwl(0 0 1 0)" \
                 "RTRIM${pixel}_$bit trim${pixel}_${bit}_source trim${pixel}_$bit 1k"
@@ -218,8 +232,8 @@ proc Main {} {
     # the model's parameters at this corner
     set fit [sintrim::model::fit_channel $folder $headerPath $netlist $temperature $root]
     set osdi [dict get $fit osdi]
-    set preamp [dict get $fit preamp]
-    set disc [dict get $fit disc]
+    set preamp [dict get $fit preampParameters]
+    set disc [dict get $fit discParameters]
 
     # chip-wide settings and DC target on the mismatch-free transistors
     write_decks $folder $headerPath $netlist $root
@@ -276,7 +290,7 @@ proc Main {} {
     set center [expr {[dict get $settings vth] \
         - [dict get $settings threshold_e] * [dict get $settings gain]}]
     set trips [ArrayTrips session $center $count $vdd]
-    set pres [lmap name [Names xpixel $count] {string cat $name .pre}]
+    set pres [Names pre $count]
     set gains [ModelGain session $pres $cinj [expr {[dict get $settings vth] + 0.05}]]
     set dcThresholds {}
     set codes {}

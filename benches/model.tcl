@@ -29,41 +29,10 @@ proc Main {} {
     set header [need SIGNOFF_HEADER]
     set netlist [need SIGNOFF_NETLIST]
     set temperature [need SIGNOFF_TEMP]
-    set osdi [sintrim::model::compile [file join $root model sintrim_channel.va] \
-        [file join $folder sintrim_channel.osdi]]
-
-    # bias block and trim DAC
-    Progress "bias block and trim DAC"
-    set deck [file join $folder bias.sp]
-    sintrim::model::block_deck $deck "sintrim bias block and trim DAC" $header $netlist bias
-    set session [sintrim::model::start $deck [file join $folder bias.log]]
-    set bias [sintrim::model::bias_run session]
-    sintrim::session::stop session
-
-    # preamplifier
-    Progress "preamplifier: noise, 2000, 8000 and 16000 e-"
-    set deck [file join $folder preamp.sp]
-    sintrim::model::block_deck $deck "sintrim preamplifier" $header $netlist preamp
-    set session [sintrim::model::start $deck [file join $folder preamp.log]]
-    set preamp [sintrim::model::preamp_run session $bias $folder]
-    sintrim::session::stop session
-
-    # discriminator
-    Progress "discriminator: trip and delays"
-    set deck [file join $folder disc.sp]
-    sintrim::model::block_deck $deck "sintrim discriminator" $header $netlist disc
-    set session [sintrim::model::start $deck [file join $folder disc.log]]
-    set disc [sintrim::model::disc_run session [dict get $bias ib_disc] $preamp]
-    sintrim::session::stop session
-
-    # fit the model
-    Progress "fitting the preamplifier"
-    set preampFit [sintrim::model::fit_preamp $osdi $temperature $preamp $bias $folder]
-    Progress "fitting the discriminator"
-    set discFit [sintrim::model::fit_disc $osdi $temperature $disc [dict get $bias step] $folder]
-    set preampParameters [dict get $preampFit parameters]
-    set discParameters [dict merge [dict get $discFit parameters] \
-        [dict create ivth [dict get $bias i_vth]]]
+    set fit [sintrim::model::fit_channel $folder $header $netlist $temperature $root]
+    foreach name {osdi bias preamp disc preampFit discFit preampParameters discParameters} {
+        set $name [dict get $fit $name]
+    }
 
     Progress [format "parameters beside their block runs (%d and %d iterations)" \
         [dict get $preampFit iterations] [dict get $discFit iterations]]

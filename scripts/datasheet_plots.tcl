@@ -127,6 +127,40 @@ plot %s
     Gnuplot $script
 }
 
+# ToT against charge on the transistors and on the model, every corner
+proc sintrim::plots::tot {runFolder work png label} {
+    variable corners
+    variable colours
+    set lines {}
+    foreach corner $corners {
+        set log [file join $runFolder spec model $corner command.log]
+        set rows {}
+        foreach charge {2 4 8 16} {
+            lappend rows [format "%d %s %s" [expr {$charge * 1000}] \
+                [log_figure $log tot_${charge}k_transistors_ns] [log_figure $log tot_${charge}k_model_ns]]
+        }
+        set data [file join $work tot_$corner.txt]
+        Write $data "[join $rows \n]\n"
+        puts "tot: $corner, [llength $rows] charges"
+        set colour [dict get $colours $corner]
+        lappend lines [format {'%s' using 1:2 with linespoints pt 7 lw 2 lc rgb '%s' title '%s, transistors'} \
+            $data $colour $corner]
+        lappend lines [format {'%s' using 1:3 with linespoints pt 6 dt 2 lw 2 lc rgb '%s' title '%s, model'} \
+            $data $colour $corner]
+    }
+    set script [file join $work tot.gp]
+    Write $script [format {set terminal pngcairo size 640,400 font ",9"
+set output '%s'
+set title "ToT at a 1000 e- threshold, default Ikrum\n%s"
+set xlabel 'injected charge (e-)'
+set ylabel 'ToT at OUT (ns)'
+set key bottom right
+set grid
+plot %s
+} $png $label [join $lines ", "]]
+    Gnuplot $script
+}
+
 proc sintrim::plots::main {arguments} {
     if {[llength $arguments] != 3} {
         error "usage: tclsh datasheet_plots.tcl RUN_FOLDER DOC_FOLDER LABEL"
@@ -140,6 +174,7 @@ proc sintrim::plots::main {arguments} {
     puts "plots from $runFolder into $docFolder ($label)"
     thresholds $runFolder $work [file join $docFolder datasheet_thresholds.png] $label
     noise $runFolder $work [file join $docFolder datasheet_noise.png] $label
+    tot $runFolder $work [file join $docFolder datasheet_tot.png] $label
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

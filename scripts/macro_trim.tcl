@@ -18,8 +18,8 @@ proc sintrim::macro::Positive {value what} {
 # The pixel's DC threshold at the reference code must lie shift_e electrons from
 # the mismatch-free model's, with the pixel's own gain and step. Gain and step
 # follow the transistors' ratios to nominal, and the discriminator's offset
-# takes up the rest: a higher offset trips at a lower VTH, so it lowers the
-# threshold.
+# takes up the rest: the model trips where PRE exceeds REF by the offset, so a
+# higher offset raises the threshold.
 proc sintrim::macro::pixel_parameters {nominal sample referenceCode} {
     foreach key {vos cf gain model_gain step threshold_e} {
         if {![dict exists $nominal $key]} {
@@ -43,8 +43,8 @@ proc sintrim::macro::pixel_parameters {nominal sample referenceCode} {
     set nominalGain [Positive [dict get $nominal model_gain] "nominal model gain"]
     set gain [expr {$nominalGain * $gainRatio}]
     set step [expr {[Positive [dict get $sample step_e] "pixel step"] * $gain}]
-    set vos [expr {[dict get $nominal vos] - $referenceCode * ($step - [dict get $nominal step]) \
-        - ($gain - $nominalGain) * [dict get $nominal threshold_e] - $gain * $shift}]
+    set vos [expr {[dict get $nominal vos] + $referenceCode * ($step - [dict get $nominal step]) \
+        + ($gain - $nominalGain) * [dict get $nominal threshold_e] + $gain * $shift}]
     dict create cf [expr {[dict get $nominal cf] / $gainRatio}] vos $vos step $step gain $gain
 }
 

@@ -12,6 +12,7 @@ namespace eval sintrim::model {
     variable electron 1.602176634e-19
     variable injectAt 100e-9
     variable root [file dirname $scripts]
+    variable started [clock milliseconds]
 
     # Preamplifier parameters that the fit moves, with their starts
     variable preampFitted {cf 20e-15 gm 40e-6 tau_fold 3e-9 n_krum 1.4 ikrum 16e-9 ckd 1e-12
@@ -687,4 +688,51 @@ proc sintrim::model::tot {sessionVariable setting electrons stop} {
     set rise [Measure session out_rise "when v(out)=$half rise=1 from=$injectAt"]
     set fall [Measure session out_fall "when v(out)=$half fall=1 from=$rise"]
     expr {$fall - $rise}
+}
+
+# Block runs at this corner and the model fitted to them
+proc sintrim::model::fit_channel {folder header netlist temperature root} {
+    set osdi [sintrim::model::compile [file join $root model sintrim_channel.va] \
+        [file join $folder sintrim_channel.osdi]]
+
+    # bias block and trim DAC
+    sintrim::model::progress "bias block and trim DAC"
+    set deck [file join $folder bias.sp]
+    sintrim::model::block_deck $deck "sintrim bias block and trim DAC" $header $netlist bias
+    set session [sintrim::model::start $deck [file join $folder bias.log]]
+    set bias [sintrim::model::bias_run session]
+    sintrim::session::stop session
+
+    # preamplifier
+    sintrim::model::progress "preamplifier: noise, 2000, 8000 and 16000 e-"
+    set deck [file join $folder preamp.sp]
+    sintrim::model::block_deck $deck "sintrim preamplifier" $header $netlist preamp
+    set session [sintrim::model::start $deck [file join $folder preamp.log]]
+    set preamp [sintrim::model::preamp_run session $bias $folder]
+    sintrim::session::stop session
+
+    # discriminator
+    sintrim::model::progress "discriminator: trip and delays"
+    set deck [file join $folder disc.sp]
+    sintrim::model::block_deck $deck "sintrim discriminator" $header $netlist disc
+    set session [sintrim::model::start $deck [file join $folder disc.log]]
+    set disc [sintrim::model::disc_run session [dict get $bias ib_disc] $preamp]
+    sintrim::session::stop session
+
+    # fit the model
+    sintrim::model::progress "fitting the preamplifier"
+    set preampFit [sintrim::model::fit_preamp $osdi $temperature $preamp $bias $folder]
+    sintrim::model::progress "fitting the discriminator"
+    set discFit [sintrim::model::fit_disc $osdi $temperature $disc [dict get $bias step] $folder]
+    set preampParameters [dict get $preampFit parameters]
+    set discParameters [dict merge [dict get $discFit parameters] \
+        [dict create ivth [dict get $bias i_vth]]]
+
+    dict create osdi $osdi bias $bias preamp $preamp disc $disc preampFit $preampFit \
+        discFit $discFit preampParameters $preampParameters discParameters $discParameters
+}
+
+proc sintrim::model::progress {text} {
+    variable started
+    puts [format "%5.1f s  %s" [expr {([clock milliseconds] - $started) / 1000.0}] $text]
 }

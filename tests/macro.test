@@ -10,23 +10,24 @@ namespace import sintrim::macro::*
 
 set nominal {vos 0.001 cf 20e-15 gain 7e-6 model_gain 6.5e-6 step 0.975e-3 threshold_e 780}
 
-# DC threshold of a model pixel at code 8, with the nominal pixel's VTH less PRE
+# DC threshold of a model pixel at code 8: it trips where PRE exceeds REF, VTH
+# less the code's drop, by its offset
 proc ModelThreshold {nominal parameters} {
     set headroom [expr {[dict get $nominal model_gain] * [dict get $nominal threshold_e] \
-        + 8 * [dict get $nominal step] + [dict get $nominal vos]}]
-    expr {($headroom - 8 * [dict get $parameters step] - [dict get $parameters vos]) \
+        + 8 * [dict get $nominal step] - [dict get $nominal vos]}]
+    expr {($headroom - 8 * [dict get $parameters step] + [dict get $parameters vos]) \
         / [dict get $parameters gain]}
 }
 
-test pixel-1.1 {a pixel above nominal gets a lower offset} -body {
+test pixel-1.1 {a pixel above nominal gets a higher offset} -body {
     set pixel [pixel_parameters $nominal {shift_e 100 gain 7e-6 step_e 150} 8]
     format "%.6g %.6g %.6g" [dict get $pixel vos] [dict get $pixel step] [dict get $pixel cf]
-} -result {0.00035 0.000975 2e-14}
+} -result {0.00165 0.000975 2e-14}
 
-test pixel-1.2 {a pixel below nominal gets a higher offset} -body {
+test pixel-1.2 {a pixel below nominal gets a lower offset} -body {
     set pixel [pixel_parameters $nominal {shift_e -100 gain 7e-6 step_e 150} 8]
     format "%.6g" [dict get $pixel vos]
-} -result 0.00165
+} -result 0.00035
 
 test pixel-1.3 {with other gain and step the threshold still moves by the shift} -body {
     set pixel [pixel_parameters $nominal {shift_e -50 gain 7.7e-6 step_e 160} 8]
