@@ -38,10 +38,9 @@ gate is held by 1 pF, so during a pulse the copy keeps its quiescent Ikrum/2
 while the pair's IN side turns off, and PRE returns at about Ikrum/2 into Cf.
 At rest the copy supplies the sensor's leakage. While a large overload
 saturates the pair, a clamp feeds KD about Ikrum/2, so that the filter is not
-pushed. In the run of the note "Recovery after an overload", made with
-13.3 nA of Ikrum before it was re-centred, a 1500 e- hit was seen again 8 us
-after a 100 ke- hit; the datasheet will give the figure of the present
-design.
+pushed. With the present 16 nA of Ikrum, a 1500 e- hit is seen again 4.0 to 7.5 us
+after OUT falls from a 100 ke- hit (overload bench, CI run of commit
+246b930, datasheet section "Overload recovery").
 
 Two things set the pair's size. Its offset counts fully in the threshold
 spread, and its channel charge couples PRE into IN through the common source.
@@ -112,9 +111,10 @@ Changes from the block plan
 Benches
 -------
 
-The plain decks share ``benches/sources.spice`` (supplies, references through
-their source impedances, the sensor, the injection step, the clock and both
-flip-flops) and ``benches/set_threshold.spice``. That file reads Cinj from a
+The plain decks share ``benches/sources.spice`` (the sensor, the injection
+step, the trim drivers, the clock and both flip-flops, with the supplies and
+references through their source impedances from ``benches/supplies.spice``)
+and ``benches/set_threshold.spice``. That file reads Cinj from a
 copy of the injection MIM at its drawn size, finds the DC trip at code 8 from
 a falling ramp of VTH at 1 mV/us, measures the pulsed gain at 2000 e- with VTH
 8 mV above the trip, and puts the threshold 1000 e- above the trip. The gain
@@ -147,3 +147,12 @@ The trim bench runs two ngspice processes for each sample.
 A pixel that fires at rest gets a negative threshold, found with holes. The
 bench prints the DC threshold and the pulsed-minus-DC offset at the chosen
 code, whether the code is at 0 or 15, and its own CPU time.
+
+The ``sar`` bench takes the chip-wide settings and the DC code by the trim
+bench's own steps (``scripts/trim_code.tcl``), then runs the trim controller,
+built by Verilator, through d_cosim in one transient with the channel and
+both flip-flops (``benches/sar_controller.spice``, ``benches/sar_env.spice``).
+It keeps ngspice's time-step tolerance at trtol 1, which ngspice takes with
+XSPICE devices, because a larger one lost the hit latch at ss_cold (note
+"Hit latch lost to integration ringing"). The ``model`` and ``macro`` benches
+are described in the model guide and the datasheet.

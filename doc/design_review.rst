@@ -41,8 +41,8 @@ row whose covering part is not built yet says so, and the part is listed in
        confidence only at 49.5 e- or less.
      - serious
      - The budget is 47 e- per corner.
-     - ``dispersion_trimmed`` at every corner. The confidence statement
-       belongs to the datasheet, which is not written yet.
+     - ``dispersion_trimmed`` at every corner. The datasheet gives the
+       confidence of each corner's figure.
    * - R4
      - A first stage that rests at a rail puts the pulsed threshold 370 to
        660 e- above the DC trip, and the code lands 2 to 4 codes off.
@@ -51,14 +51,18 @@ row whose covering part is not built yet says so, and the part is listed in
        anchor on the pulsed threshold at code 8 did not carry to other codes,
        so the code is now chosen from DC trip points alone (R12, R13).
      - The trim bench prints ``pulsed_minus_dc_e`` at the chosen code for
-       every sample. The ``sar_code`` row comes with the trim controller, not
-       built yet.
+       every sample. ``sar_code`` at tt and the project's
+       ``sar_code_corners`` at ss_cold and ff_hot hold the co-simulated
+       controller within 1 LSB of the DC code on five samples each.
    * - R5
      - A model without the preamplifier's rise and with a static
        discriminator is 20 to 59 % short on ToT at 2000 e-.
      - serious
      - The model has a pole at the loop crossing and a bounded first stage.
-     - ``model_tot`` comes with the model, not built yet.
+     - ``model_tot`` at every corner, on ToT at 2000, 4000, 8000 and
+       16000 e-. The model has a folding pole behind its transconductance and
+       a bounded first stage and an integrating second stage in its
+       discriminator, fitted to the block's delays (model guide).
    * - R6
      - A pixel whose threshold at code 8 is below zero fires at rest, the hit
        latch sees no edge, and the search ends 13 codes off.
@@ -66,8 +70,9 @@ row whose covering part is not built yet says so, and the part is listed in
      - The controller clears the latch and reads OUT's level; a bisection
        spans negative charge.
      - The trim bench bisects into negative charge (holes) and prints
-       ``fires_at_rest``. The logic bench and ``sar_code`` come with the trim
-       controller, not built yet.
+       ``fires_at_rest``. The logic bench searches pixels that fire at rest
+       from codes 0, 3, 8, 12 and 15, and its planted fault, which takes the
+       level at rest from the latch, fails it. ``sar_code``.
    * - R7
      - With n of 1.41, Cf 18 % high and a slow trailing edge, OUT is 0.91 to
        1.05 us wide at 16000 e-.
@@ -197,8 +202,8 @@ row are in the README's results table, from the sign-off run named there.
        halvings on 50 e- about the DC prediction in 0.3 us windows, and the
        DC trips ramp at 2 mV/us.
      - The trim bench prints ``cpu_s``, and ``.ci/run`` prints its time.
-       A sample took up to 58 s in one CI run on a busy host, so the
-       target stays in ``signoff/pending``.
+       A sample took up to 58 s in the CI run of commit 8c3e12e on a busy
+       host, and 21.0 to 36.0 s in the CI run of commit 246b930.
    * - R17
      - The phase margin was 59.0 degrees at ff_hot on the schematic.
      - minor
@@ -212,7 +217,8 @@ row are in the README's results table, from the sign-off run named there.
      - minor
      - The datasheet states the VTH current per channel and the line
        resistance a column may have.
-     - Not built yet: the datasheet, listed in ``signoff/pending``.
+     - The datasheet, section "Threshold line", from the power bench's VTH
+       current.
    * - R19
      - The pulsed gain is near Q/Cf, not 0.8 Q/Cf, so budgets in mV were
        low.
@@ -275,5 +281,5 @@ row are in the README's results table, from the sign-off run named there.
      - minor
      - A clamp feeds KD about Ikrum/2 while the pair is saturated (note
        "Recovery after an overload").
-     - A run at tt written up in that note. The datasheet's overload figure
-       is not built yet.
+     - The ``overload`` bench and its printed row at every corner, and the
+       datasheet's section "Overload recovery".

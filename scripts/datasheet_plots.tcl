@@ -78,19 +78,22 @@ proc sintrim::plots::thresholds {runFolder work png label} {
             Write $data "[join $values \n]\n"
             puts [format "thresholds: %s %s, %d samples, sigma %.1f e-" \
                 $corner $title [llength $values] [sigma $values]]
-            lappend lines [format {'%s' using (bin($1,%d)):(1) smooth frequency with steps lw 2 lc rgb '%s' title '%s, sigma %.1f e-'} \
+            lappend lines [format {'%1$s' using (bin($1,%2$d)):(1) smooth frequency with boxes fs transparent solid 0.3 border lc rgb '%3$s' fillcolor rgb '%3$s' title '%4$s, sigma %5$.1f e-'} \
                 $data $binWidth [dict get $colours $corner] $corner [sigma $values]]
         }
-        lappend plots [format "set title 'Threshold at 1000 e-, %s'\nplot %s" $title [join $lines ", "]]
+        lappend plots [format "set title 'Threshold at 1000 e-, %s'\nset boxwidth %g absolute\nplot %s" \
+            $title [expr {0.9 * $binWidth}] [join $lines ", "]]
     }
     set script [file join $work thresholds.gp]
-    Write $script [format {set terminal pngcairo size 900,380 font ",9"
+    Write $script [format {set terminal pngcairo size 900,420 font ",9"
 set output '%s'
+set termoption noenhanced
 set multiplot layout 1,2 title '%s'
 bin(x, width) = width * floor(x / width) + width / 2.0
+set yrange [0:*]
 set xlabel 'threshold (e-)'
 set ylabel 'samples'
-set key top left
+set key below
 %s
 unset multiplot
 } $png $label [join $plots \n]]
@@ -116,9 +119,11 @@ proc sintrim::plots::noise {runFolder work png label} {
     set script [file join $work noise.gp]
     Write $script [format {set terminal pngcairo size 640,400 font ",9"
 set output '%s'
+set termoption noenhanced
 set title "Output noise at PRE, 100 fF sensor\n%s"
 set logscale xy
-set format x '10^{%%L}'
+set xrange [1e3:1e9]
+set format x '%%.0e'
 set xlabel 'frequency (Hz)'
 set ylabel 'noise density (nV/sqrt(Hz))'
 set grid
@@ -151,6 +156,7 @@ proc sintrim::plots::tot {runFolder work png label} {
     set script [file join $work tot.gp]
     Write $script [format {set terminal pngcairo size 640,400 font ",9"
 set output '%s'
+set termoption noenhanced
 set title "ToT at a 1000 e- threshold, default Ikrum\n%s"
 set xlabel 'injected charge (e-)'
 set ylabel 'ToT at OUT (ns)'

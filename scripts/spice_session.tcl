@@ -15,6 +15,7 @@ namespace eval sintrim::session {
         {interrupted due to error}
         {no such vector}
         {failed!}
+        {too many args}
     }
 }
 

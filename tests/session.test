@@ -32,4 +32,8 @@ test failures-1.3 {a failed measure voids the run} -body {
     Voids " meas tran x when v(out)=0.9 rise=1 failed!"
 } -result 1
 
+test failures-1.4 {an alter that ngspice cuts short voids the run} -body {
+    Voids "alter: too many args."
+} -result 1
+
 cleanupTests

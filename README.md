@@ -25,13 +25,14 @@ simulated on the blocks' extracted layouts.
 
 ## Results
 
-Figures come from the sign-off run of commit a462d59 on a clean clone
-(`make layout`, then `signoff run` on every configuration in `signoff/`, as
+Figures come from the CI run of commit 246b930 on a clean clone (`make
+layout` and `make cosim`, then `signoff run` on every configuration, as
 `.ci/run` does; fixed seeds 1 to 30), which leaves them in
 `build/signoff/NAME/spec/values.csv`. The four blocks are extracted from
 their layouts in every row; the wrapper, its estimated wire loads between
 blocks and the two flip-flops are netlists. Charges are those delivered
-through the run's own Cinj.
+through the run's own Cinj. The datasheet (`doc/datasheet.rst`) gives the
+settings, the curves and the conditions of each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -46,18 +47,37 @@ through the run's own Cinj.
 | Power, idle | at most 10 uW | 8.95 | | | met |
 | Whole channel errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 | False hits after a 10 mV step of VDDA (own row) | 0 | 0 | 0 | 0 | met |
+| Trim controller through d_cosim, code against the DC code (5 samples) | at most 1 LSB | 1 | 1 | 1 | met |
+| Model against transistors, worst ToT error at 2000 to 16000 e- | at most 5 % | 3.19 | 3.53 | 1.89 | met |
+| ToT at 16000 e- on the model (own row) | 0.4 to 1.0 us | 0.622 | 0.624 | 0.626 | met |
+| ToT at 16000 e- on the model with one Ikrum copy stack left out (planted fault) | above 1.0 us | 1.107 | 1.117 | 1.096 | caught |
+| Trim controller bench failures, 40 pixels | 0 | 0 | | | met |
+| Unknown outputs after reset | 0 | 0 | | | met |
+| Planted logic fault (level at rest taken from the latch): bench failures | above 0 | 10 | | | caught |
+| Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.20, 0.094 | | | met |
+| Controller's routing, DRC and antenna violations | 0 | 0 | | | met |
 | Time walk, 3000 e- against 16000 e- | at most 25 ns | 45.4 | 43.7 | 47.9 | missed (stretch) |
+| ToT linearity from 2000 to 16000 e-, on the model | at most 5 % | 13.3 | 12.6 | 13.8 | missed (stretch) |
+| Recovery after 100 ke- until a 1500 e- hit is seen (own row) | printed | 4.0 us | 7.5 us | 4.25 us | printed |
+| Macro-pixel dispersion before and after trim, 16 pixels, on the model (own rows) | printed | 420, 45.2 | 468, 38.4 | 381, 48.2 | printed |
 | Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 64.2 | 76.1 | 51.3 | missed (plan) |
 | Assembled channel, extracted flat, errors into the flip-flops | 0 | 0 | 0 | 0 | met |
+
+The controller's figures at ss_cold and ff_hot come from `signoff sim` runs
+of 5 samples on the tree of commit 246b930 with their row added; the locked
+row draws its samples at tt only. The controller, its logic bench and its
+flow run as RTL and as a routed sky130hd netlist. The planted faults are
+caught in the same CI run: each turns its row into a failure at every
+corner.
 
 A 30-sample sigma scatters by about 13 %, so the dispersion after trim passes
 with 95 % confidence only at 49.5 e- or less, which ff_hot reaches and tt and
 ss_cold do not. `signoff` labels the deck rows "schematic" in its table
 because the two kit flip-flops have no layout; the blocks in those runs are
-their Magic extractions. A trim sample took 24 to 40 s of CPU in that run, and
-up to 58 s in the CI run of commit 8c3e12e on a busier host, above the 40 s
-that R16 aims at (`signoff/pending`). The default Ikrum is 16 nA, re-centred
-so that a doubled Ikrum brings ToT below 0.4 us (note "Ikrum re-centred"). The
+their Magic extractions. A trim sample took 21.0 to 36.0 s of CPU in that
+run, a trim controller sample 109 to 138 s, a model corner 58 to 70 s and a
+macro-pixel corner 302 to 314 s. The default Ikrum is 16 nA, re-centred so
+that a doubled Ikrum brings ToT below 0.4 us (note "Ikrum re-centred"). The
 trailing delay is the time from PRE falling through REF to OUT falling,
 printed by the tot bench; the plan allows 50 ns.
 
@@ -65,9 +85,8 @@ Each drawn block and the assembled channel have their own configuration
 (`signoff/sintrim_BLOCK.toml`, `signoff/sintrim_channel.toml`) with DRC,
 LVS, extraction and one row of their own; see the layout guide.
 
-The trim controller, the model and their rows are not built yet. Rows not
-met and parts not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+Rows not met are listed, with their reasons, in `signoff/pending`, which CI
+prints.
 
 ## Use
 
@@ -90,18 +109,28 @@ Other targets:
 | `make layout` | Writes every block's GDS and the assembled channel's into `build/gds/` from the scripts in `layout/`. |
 | `make drc lvs pex` | Runs that check on every block and on the assembly through their own configurations. |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst`. It takes about 15 minutes with two runs at a time and is not part of CI. |
-| `make model` | Stops with a message: the model is not built yet. |
+| `make model CORNER=tt` | Fits the Verilog-A model to the extracted blocks at one corner, prints each parameter beside its block run, and compares its ToT with the transistors'. About 65 s of CPU. |
+| `make macro CORNER=tt` | Trims the 2 by 8 macro-pixel of model channels at one corner, each pixel's mismatch taken from the extracted channel at its own seed, and prints each pixel's code and thresholds and the dispersions. About 5 minutes of CPU. |
+| `make logic` | Runs the trim controller's Icarus bench and reset test. |
+| `make flow` | Takes the trim controller through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners. About 2 minutes. |
+| `make cosim` | Builds the trim controller with Verilator into the library that d_cosim loads in the sar bench; CI and `make test` call it. |
+| `make plots RUN=NAME` | Draws the datasheet's curves into `doc/` with gnuplot from the sign-off run in `build/signoff/sintrim`, naming that run in each picture. |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`), and Magic, netgen and KLayout, which signoff calls for the
-layouts. `signoff/sintrim.toml` runs the benches at the corners of
+layouts. The benches also need ngspice with d_cosim, Verilator and g++ for the
+co-simulated controller, OpenVAF for the model, Icarus Verilog for the logic
+bench, and OpenROAD with its flow scripts (`$FLOW_HOME`) and Yosys for the
+controller's flow. `make plots` needs gnuplot, which CI does not use. `signoff/sintrim.toml` runs the benches at the corners of
 `signoff/sintrim.limits.toml` and holds each figure to the specification;
 each `signoff/sintrim_*.toml` checks one drawn block or the assembly. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`. CI (`.ci/run`) builds the
-layouts, runs `make test` and then `signoff run` on every configuration.
+layouts and the controller's d_cosim library, runs `make test` and then
+`signoff run` on every configuration. It took 1177 s on 8 cores for commit
+246b930.
 
 ## Layout of the repository
 
@@ -109,8 +138,11 @@ layouts, runs `make test` and then `signoff run` on every configuration.
 |---|---|
 | `spice/` | One block a file, and the channel wrapper `sintrim_channel.spice` |
 | `layout/` | One Magic Tcl script a block, the assembly, their shared procs and the picture script |
-| `benches/` | ngspice decks and the Tcl trim and leakage benches |
-| `scripts/` | Measurement scripts in Tcl |
+| `rtl/` | The trim controller in SystemVerilog and its d_cosim wrapper |
+| `model/` | The channel's Verilog-A model |
+| `flow/` | The controller's OpenROAD flow script and constraints |
+| `benches/` | ngspice decks, the Tcl command benches (trim, leakage, sar, model, macro-pixel, logic) and the logic bench's SystemVerilog |
+| `scripts/` | Measurement, fitting and plot scripts in Tcl |
 | `tests/` | Tests of the scripts, and `tests/faults/` with the planted faults |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design page, the layout guide, the design review, the crossings and the notes on design failures |
+| `doc/` | The datasheet, the design page, the model and trim controller guides, the layout guide, the design review, the crossings and the notes on design failures |
