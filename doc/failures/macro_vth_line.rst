@@ -3,8 +3,9 @@ Macro-pixel on one VTH line
 
 The first macro-pixel runs at tt put every pixel's threshold far from its
 transistor sample's, and the trim chose other codes for all 16 pixels
-(``signoff sim signoff/sintrim.toml macro --corner tt``, before commit
-07c7e8f).
+(``signoff sim signoff/sintrim.toml macro --corner tt`` on the tree of
+commit 6512baf with the draft bench, before commit a75c4a8 mended both
+faults below).
 
 Offset sign. The bench moved the model's discriminator offset the wrong way,
 so a pixel above nominal was placed below it: the dispersion before trim
