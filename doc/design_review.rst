@@ -202,8 +202,9 @@ row are in the README's results table, from the sign-off run named there.
        halvings on 50 e- about the DC prediction in 0.3 us windows, and the
        DC trips ramp at 2 mV/us.
      - The trim bench prints ``cpu_s``, and ``.ci/run`` prints its time.
-       A sample took up to 58 s in the CI run of commit 8c3e12e on a busy
-       host, and 21.0 to 36.0 s in the CI run of commit 246b930.
+       A sample took 21.0 to 36.0 s in the CI run of commit 246b930 and
+       up to 55.8 s in that of commit 1deea7d, on a busier host, so the
+       target stays in ``signoff/pending``.
    * - R17
      - The phase margin was 59.0 degrees at ff_hot on the schematic.
      - minor

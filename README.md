@@ -76,7 +76,10 @@ ss_cold do not. `signoff` labels the deck rows "schematic" in its table
 because the two kit flip-flops have no layout; the blocks in those runs are
 their Magic extractions. A trim sample took 21.0 to 36.0 s of CPU in that
 run, a trim controller sample 109 to 138 s, a model corner 58 to 70 s and a
-macro-pixel corner 302 to 314 s. The default Ikrum is 16 nA, re-centred so
+macro-pixel corner 302 to 314 s. The CI run of commit 1deea7d, which added
+the controller's samples at ss_cold and ff_hot, gave the same figures on a
+busier host, with a trim sample at 22.5 to 55.8 s of CPU, above the 40 s that
+R16 aims at (`signoff/pending`), and took 1423 s. The default Ikrum is 16 nA, re-centred so
 that a doubled Ikrum brings ToT below 0.4 us (note "Ikrum re-centred"). The
 trailing delay is the time from PRE falling through REF to OUT falling,
 printed by the tot bench; the plan allows 50 ns.
