@@ -6,31 +6,26 @@ source [file join $root scripts model_runs.tcl]
 source [file join $root scripts trim_code.tcl]
 source [file join $root scripts macro_trim.tcl]
 namespace import sintrim::channel::* sintrim::trim::progress sintrim::trim::write_decks \
-    sintrim::trim::chip_settings sintrim::trim::sample_code sintrim::macro::*
+    sintrim::trim::chip_settings sintrim::trim::place_threshold sintrim::trim::sample_code \
+    sintrim::macro::*
 namespace import ::sintrim::measure::choose_code ::sintrim::measure::sigma
 
 set rows 2
 set columns 8
 set referenceCode $sintrim::trim::referenceCode
-set targetElectrons $sintrim::trim::targetElectrons
 set stepElectrons $sintrim::trim::stepElectrons
 set halfWidth $sintrim::trim::halfWidth
 set halvings $sintrim::trim::halvings
 set injectAt 50e-9
 set window 300e-9
 
-# Deck of the model channel alone, at one discriminator step
-proc WriteNominalDeck {path osdi header netlist preamp disc} {
-    sintrim::model::channel_model_deck $path $osdi $header $netlist $preamp $disc
-}
-
 # Chip-wide settings on the mismatch-free model, as the trim bench takes them on
 # the transistors; the model's step stands for ITRIM
 proc ModelSettings {folder osdi header netlist preamp disc} {
-    global referenceCode targetElectrons stepElectrons halfWidth halvings
+    global referenceCode stepElectrons
     set deck [file join $folder nominal_model.sp]
-    WriteNominalDeck $deck $osdi $header $netlist $preamp $disc
-    set session [sintrim::model::start $deck [file join $folder nominal_model.log]]
+    sintrim::model::channel_model_deck $deck $osdi $header $netlist $preamp $disc
+    set session [sintrim::model::start $deck [file join $folder nominal_model_step.log]]
     sintrim::session::run session op
     set vdd [sintrim::session::value session v(vdda_source)]
     set dvdd [sintrim::session::value session v(dvdd_source)]
@@ -40,40 +35,32 @@ proc ModelSettings {folder osdi header netlist preamp disc} {
     set_code session $referenceCode $dvdd
     set trip [dc_trip session [expr {$pre + $referenceCode * $step + [dict get $disc vos]}] \
         $vdd 0.005 2000.0]
-    set gain [ModelGain session [list xmodel.pre] $cinj [expr {$trip + 0.008}]]
+    set gain [lindex [ModelGain session {xmodel.pre} {vinj} $cinj [expr {$trip + 0.008}]] 0]
     sintrim::session::stop session
 
     # set the step for 150 e-; the trip moves with code 8's share of it
     set newStep [expr {$stepElectrons * $gain}]
     set trip [expr {$trip + $referenceCode * ($newStep - $step)}]
     dict set disc step $newStep
-    WriteNominalDeck $deck $osdi $header $netlist $preamp $disc
+    sintrim::model::channel_model_deck $deck $osdi $header $netlist $preamp $disc
     set session [sintrim::model::start $deck [file join $folder nominal_model.log]]
     sintrim::session::run session op
     set_code session $referenceCode $dvdd
-
-    # DC target from the pulsed threshold at a DC threshold of 1000 e-
-    set vth [expr {$trip + $targetElectrons * $gain}]
-    set_vth session $vth
-    set pulsed [threshold session $cinj $vdd $targetElectrons $halfWidth $halvings]
-    set offset [expr {$pulsed - $targetElectrons}]
-    set dcTarget [expr {$targetElectrons - $offset}]
-    set vth [expr {$vth - ($offset + $stepElectrons / 2) * $gain}]
+    set placed [place_threshold session $cinj $vdd $trip $gain]
     sintrim::session::stop session
     progress [format "model: step %.4g mV, VTH %.6g V, pulsed minus DC %.1f e-, DC target %.1f e-" \
-        [expr {$newStep * 1e3}] $vth $offset $dcTarget]
-    dict create vdd $vdd dvdd $dvdd cinj $cinj vth $vth offset $offset dc_target $dcTarget \
-        gain $gain step $newStep disc $disc \
-        threshold_e [expr {$dcTarget - $stepElectrons / 2}]
+        [expr {$newStep * 1e3}] [dict get $placed vth] [dict get $placed offset] \
+        [dict get $placed dc_target]]
+    dict merge [dict create vdd $vdd dvdd $dvdd cinj $cinj gain $gain step $newStep disc $disc \
+        threshold_e [expr {[dict get $placed dc_target] - $stepElectrons / 2}]] $placed
 }
 
-# Pulsed gain of each PRE from one 2000 e- injection into every pixel
-proc ModelGain {sessionVariable pres cinj vth} {
+# Pulsed gain of each PRE from one 2000 e- injection through each source
+proc ModelGain {sessionVariable pres sources cinj vth} {
     upvar 1 $sessionVariable session
     global injectAt
     set_vth session $vth
     set level [step_volts 2000 $cinj]
-    set sources [expr {[llength $pres] == 1 ? {vinj} : [Names vinj [llength $pres]]}]
     foreach source $sources {
         sintrim::session::run session "alter @$source\[pulse\] = \[ 0.9 $level $injectAt 2n 2n 1 2 \]"
     }
@@ -91,7 +78,7 @@ proc ModelGain {sessionVariable pres cinj vth} {
     foreach source $sources {
         sintrim::session::run session "alter @$source\[pulse\] = \[ 0.9 0.9 $injectAt 2n 2n 1 2 \]"
     }
-    expr {[llength $pres] == 1 ? [lindex $gains 0] : $gains}
+    return $gains
 }
 
 # Names of one element a pixel, pixel 1 first
@@ -290,8 +277,8 @@ proc Main {} {
     set center [expr {[dict get $settings vth] \
         - [dict get $settings threshold_e] * [dict get $settings gain]}]
     set trips [ArrayTrips session $center $count $vdd]
-    set pres [Names pre $count]
-    set gains [ModelGain session $pres $cinj [expr {[dict get $settings vth] + 0.05}]]
+    set gains [ModelGain session [Names pre $count] [Names vinj $count] $cinj \
+        [expr {[dict get $settings vth] + 0.05}]]
     set dcThresholds {}
     set codes {}
     foreach trip $trips gain $gains parameters $pixels {

@@ -223,6 +223,16 @@ proc sintrim::model::disc_run {sessionVariable ibDisc preamp} {
     dict create vos $vos ref $ref vdd $vdd delays $delays stimulus $stimulus
 }
 
+# Times from the injection to the trace's end, one a step
+proc sintrim::model::TimeGrid {step end} {
+    variable injectAt
+    set times {}
+    for {set index 0} {$injectAt + $index * $step <= $end} {incr index} {
+        lappend times [expr {$injectAt + $index * $step}]
+    }
+    return $times
+}
+
 # Rest level and the preamplifier's pulses, base removed, every 5 ns until
 # 200 ns after each has fallen below 500 e-, well past OUT's trailing edge;
 # ngspice's alter takes a limited count of PWL points.
@@ -234,10 +244,7 @@ proc sintrim::model::Stimulus {preamp} {
         lassign [dict get $preamp trace_$charge] times values
         set base [Base $times $values]
         set top [Peak $times $values]
-        set samples {}
-        for {set index 0} {$injectAt + $index * 5e-9 <= [lindex $times end]} {incr index} {
-            lappend samples [expr {$injectAt + $index * 5e-9}]
-        }
+        set samples [TimeGrid 5e-9 [lindex $times end]]
         set shifted {}
         set heights {}
         set peaked 0
@@ -414,10 +421,7 @@ proc sintrim::model::PulseTargets {times values} {
     variable injectAt
     set base [Base $times $values]
     set top [Peak $times $values]
-    set samples {}
-    for {set index 0} {$injectAt + $index * 10e-9 <= [lindex $times end]} {incr index} {
-        lappend samples [expr {$injectAt + $index * 10e-9}]
-    }
+    set samples [TimeGrid 10e-9 [lindex $times end]]
     set kept {}
     set targets {}
     set past 0

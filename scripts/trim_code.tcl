@@ -7,7 +7,7 @@ namespace eval sintrim::trim {
 source [file join $sintrim::trim::scripts channel_runs.tcl]
 
 namespace eval sintrim::trim {
-    namespace export progress write_decks chip_settings sample_code pulsed_threshold \
+    namespace export progress write_decks chip_settings place_threshold sample_code pulsed_threshold \
         controller_lines controller_code code_from_levels
     namespace import ::sintrim::channel::* ::sintrim::measure::choose_code
 
@@ -49,12 +49,9 @@ proc sintrim::trim::write_decks {folder headerPath netlist root} {
 
 # Chip-wide ITRIM and VTH, and the DC target, from the mismatch-free channel
 proc sintrim::trim::chip_settings {folder} {
-    variable targetElectrons
     variable stepElectrons
     variable referenceCode
     variable nominalItrim
-    variable halfWidth
-    variable halvings
     variable nominalSpan
     variable tripRate
 
@@ -78,6 +75,21 @@ proc sintrim::trim::chip_settings {folder} {
     set trip [expr {$trip + ($scale - 1) * $referenceDrop}]
     set_itrim session $itrim
 
+    set placed [place_threshold session $cinj $vdd $trip $gain]
+    sintrim::session::stop session
+    progress [format "ITRIM %.4g A, VTH %.6g V, pulsed minus DC %.1f e-, DC target %.1f e-" \
+        $itrim [dict get $placed vth] [dict get $placed offset] [dict get $placed dc_target]]
+    dict merge [dict create vdd $vdd dvdd $dvdd itrim $itrim gain $gain] $placed
+}
+
+# VTH and the DC target of a mismatch-free channel, from its trip at code 8
+proc sintrim::trim::place_threshold {sessionVariable cinj vdd trip gain} {
+    upvar 1 $sessionVariable session
+    variable targetElectrons
+    variable stepElectrons
+    variable halfWidth
+    variable halvings
+
     # find the DC threshold at which the pulsed one is 1000 e-, the DC target
     set vth [expr {$trip + $targetElectrons * $gain}]
     set_vth session $vth
@@ -87,11 +99,7 @@ proc sintrim::trim::chip_settings {folder} {
 
     # put code 8 half a step below the target, so that 1000 e- lies between codes 7 and 8
     set vth [expr {$vth - ($offset + $stepElectrons / 2) * $gain}]
-    sintrim::session::stop session
-    progress [format "ITRIM %.4g A, VTH %.6g V, pulsed minus DC %.1f e-, DC target %.1f e-" \
-        $itrim $vth $offset $dcTarget]
-    dict create vdd $vdd dvdd $dvdd itrim $itrim vth $vth offset $offset dc_target $dcTarget \
-        gain $gain
+    dict create vth $vth offset $offset dc_target $dcTarget
 }
 
 # DC thresholds of this sample at the chip-wide settings, and the code nearest the DC target
