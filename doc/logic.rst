@@ -128,7 +128,9 @@ Results
 -------
 
 From ``signoff sim signoff/sintrim.toml logic --corner tt`` and
-``signoff sim signoff/sintrim.toml flow --corner tt``.
+``signoff sim signoff/sintrim.toml flow --corner tt`` on the tree of commit
+c8347a9, on the RTL and on the routed netlist; the CI runs of commits
+246b930 and 1deea7d gave the same figures.
 
 .. list-table::
    :header-rows: 1
