@@ -3,7 +3,13 @@
 
 * input device
 * wide and short: weak inversion at 1.8 uA, gate near a third of the 100 fF sensor
-XM1 FOLD AMPIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=1.45 as=2.9 pd=10.9 ps=14.5
+XM1 ND AMPIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=1.45 as=2.9 pd=10.9 ps=14.5
+
+* cascode the input device's drain from a gate held to VSSA
+* FOLD follows VDDA through the PMOS cascode, and the input device's 5 fF of overlap
+* would carry that onto IN. ND follows CASG, which is filtered to VSSA. Low threshold
+* leaves the input device some 0.2 V.
+XMNC FOLD CASG ND VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
 
 * fold source, 21 fingers of the IB_IN diode's unit
 * the kit's models are binned, so mirror ratios count unit fingers, never widths
@@ -70,7 +76,10 @@ XMKB KD OUT KS VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.74 pd=8.6
 * leakage mirror and its filter
 * 96 um2 each for 0.85 mV of offset; the gates are held by CK, so their channel charge is harmless
 XMPD KD KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPL IN KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPL LC KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cascode the mirror's drain off IN, gate on VSSA and body on its source, so that
+* nothing on IN's side of it follows VDDA
+XMPC IN VSSA LC LC sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * about 1 pF to VDDA, in accumulation like XCFG, so that a VDDA step leaves the mirror alone
 XCK KD VDDA KD KD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
