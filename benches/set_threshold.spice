@@ -48,6 +48,16 @@ let gain = (pre_peak - pre_base) / 2000
 set gain_v_per_e = "$&gain"
 let gain_uv_per_e = gain * 1e6
 echo "gain_uv_per_e = $&gain_uv_per_e"
+
+* time from the injection edge to PRE's maximum
+* meas prints the maximum's time but keeps no vector of it, and its value can lie
+* between samples, so the sample that holds PRE's largest value after the edge is
+* picked out; the step is at most 0.5 ns.
+let pre_after_edge = v(xch.pre) - 1e3 * (time lt 100n)
+let pre_peak_at = vecmax(time * (pre_after_edge ge vecmax(pre_after_edge)))
+let pre_peak_ns = (pre_peak_at - 100n) * 1e9
+echo "pre_peak_ns = $&pre_peak_ns"
+
 alter @vinj[pulse] = [ 0.9 0.9 100n 2n 2n 1 2 ]
 
 * put the threshold at 1000 e- above the DC trip

@@ -41,6 +41,15 @@ proc Main {} {
     figure fires_at_rest [expr {$untrimmed < 0}]
     figure itrim_na [expr {[dict get $settings itrim] * 1e9}]
     figure vth_v [dict get $settings vth]
+
+    # parts of the distance from the mismatch-free channel's threshold
+    dict for {name value} [dispersion_parts $trimmed [lindex $dcThresholds $code] \
+            [dict get $settings dc_target] [dict get $settings offset] [dict get $settings gain] \
+            [dict get $sample gain]] {
+        figure $name $value
+    }
+    figure nominal_pulsed_minus_dc_e [dict get $settings offset]
+    figure nominal_gain_uv_per_e [expr {[dict get $settings gain] * 1e6}]
     figure cpu_s [cpu_seconds]
 }
 

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] noise_parts.tcl]
 
 namespace eval sintrim::figures {
     namespace import ::sintrim::measure::*
@@ -140,6 +141,18 @@ proc sintrim::figures::noise {folder gainVoltsPerElectron} {
     dict create enc_e [expr {$rms / $gainVoltsPerElectron}] noise_uv [expr {$rms * 1e6}]
 }
 
+# Largest noise sources by device, as {label share_pct} pairs, from the run's
+# per-source totals and its netlist; the kit's own files are not read
+proc sintrim::figures::noise_contributors {folder kitRoots {count 5}} {
+    set totals [sintrim::noise::read_totals [file join $folder noise_devices.txt]]
+    set netlist [sintrim::noise::read_netlist [file join $folder run.sp] $kitRoots]
+    set rows [sintrim::noise::contributors $totals $netlist]
+    if {[llength $rows] < $count} {
+        error "only [llength $rows] noise sources, fewer than $count"
+    }
+    lrange $rows 0 [expr {$count - 1}]
+}
+
 # Loop gain and phase margin
 
 proc sintrim::figures::stability {folder} {
@@ -243,7 +256,19 @@ proc sintrim::figures::main {bench} {
         tot {Print [tot $folder $vdd]}
         channel {Print [channel $folder $vdd]}
         walk {Print [walk $folder $vdd]}
-        noise {Print [noise $folder [expr {[LogValue $folder gain_uv_per_e] * 1e-6}]]}
+        noise {
+            Print [noise $folder [expr {[LogValue $folder gain_uv_per_e] * 1e-6}]]
+            if {![info exists env(PDK_ROOT)]} {
+                error "PDK_ROOT is not set"
+            }
+            set rank 0
+            foreach row [noise_contributors $folder [list $env(PDK_ROOT)]] {
+                lassign $row label share
+                incr rank
+                puts [format "noise contributor %d: %s %.1f %%" $rank $label $share]
+                Print [dict create noise_share_${rank}_pct $share]
+            }
+        }
         stability {Print [stability $folder]}
         startup {Print [startup $folder $vdd [LogValue $folder pre_dc_v] [LogValue $folder ref_dc_v]]}
         supply {Print [supply $folder $vdd [expr {[LogValue $folder gain_uv_per_e] * 1e-6}]]}

@@ -8,7 +8,7 @@ source [file join $sintrim::trim::scripts channel_runs.tcl]
 
 namespace eval sintrim::trim {
     namespace export progress write_decks chip_settings place_threshold sample_code pulsed_threshold \
-        controller_lines controller_code code_from_levels
+        controller_lines controller_code code_from_levels dispersion_parts
     namespace import ::sintrim::channel::* ::sintrim::measure::choose_code
 
     variable targetElectrons 1000.0
@@ -144,6 +144,28 @@ proc sintrim::trim::pulsed_threshold {sessionVariable settings sample code} {
         $halfWidth $halvings]
     progress [format "pulsed threshold at code %d: %.1f e-" $code $result]
     return $result
+}
+
+# Parts of a trimmed threshold's distance from the mismatch-free channel's, which
+# is its DC target plus its pulsed-minus-DC offset (the 1000 e- target)
+# The DC residual after the code choice is the quantisation, with the sample's
+# own step and DNL. The nominal offset is held in volts at PRE and read at the
+# sample's gain: what that moves is the gain part, and the rest of the sample's
+# own offset is its random part. The three add up to the distance exactly.
+proc sintrim::trim::dispersion_parts {trimmed dcThreshold dcTarget offset nominalGain gain} {
+    foreach {name value} [list "trimmed threshold" $trimmed "DC threshold" $dcThreshold \
+            "DC target" $dcTarget offset $offset "nominal gain" $nominalGain gain $gain] {
+        if {![string is double -strict $value]} {
+            error "$name is not a number: \"$value\""
+        }
+    }
+    if {$nominalGain <= 0 || $gain <= 0} {
+        error "gains must be positive, got $nominalGain and $gain"
+    }
+    set heldOffset [expr {$offset * $nominalGain / $gain}]
+    dict create part_quantisation_e [expr {$dcThreshold - $dcTarget}] \
+        part_pulsed_e [expr {$trimmed - $dcThreshold - $heldOffset}] \
+        part_gain_e [expr {$heldOffset - $offset}]
 }
 
 # Deck lines that load the controller, set its injection to the target charge and
