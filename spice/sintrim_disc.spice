@@ -9,7 +9,9 @@ XMNR NREF NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * source the followers from long PMOS in strong inversion
 * The follower's source-gate voltage moves by n UT per unit of relative current,
 * so its source must match to about 1 %.
-XMFR FREF NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two devices in series draw about half the unit current
+XMFR1 FREF NREF FRS VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFR2 FRS NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFD FREF FREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSP FP FREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMSN FN FREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -22,10 +24,10 @@ XMF1 VSSA INP FP FP sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=10 ad=7.25 as=8.7 pd
 XMF2 VSSA INN FN FN sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96
 
 * first stage, NMOS pair into resistor loads
-* 36 um2 a side, the size that the followers can drive within 20 ns
+* 36 um2 a side, the size that the followers can drive within 10 ns
 XMN1 A FP TAIL VSSA sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMN2 B FN TAIL VSSA sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMNT TAIL NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
+XMNT TAIL NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.03 as=2.32 pd=18.06 ps=20.64
 
 * load the first stage, about 0.7 MOhm a side
 XRA1 VDDA RA1 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
@@ -62,10 +64,10 @@ XRB15 RB14 RB15 VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
 XRB16 RB15 B VSSA sky130_fd_pr__res_high_po w=0.35 l=43.5
 
 * second stage, NMOS pair into mirrors that swing Z from rail to rail
-* Low-threshold PMOS mirrors, because A and B rest only about 0.35 V below VDDA.
+* Low-threshold PMOS mirrors, because A and B rest only about 0.3 V below VDDA.
 XMN3 D3 A TAIL2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 D4 B TAIL2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 TAIL2 NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
+XMT2 TAIL2 NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMP3D D3 D3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP3M E D3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP4D D4 D4 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
