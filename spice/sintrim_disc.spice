@@ -8,8 +8,8 @@ XMNR NREF NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 
 * source the followers from long PMOS in strong inversion
 * The follower's source-gate voltage moves by n UT per unit of relative current,
-* so its source must match to about 1 %.
-* two devices in series draw about half the unit current
+* so its source must match to about 1 %. Two devices in series draw about half
+* the unit current into the long diode.
 XMFR1 FREF NREF FRS VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFR2 FRS NREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFD FREF FREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
