@@ -31,12 +31,14 @@ proc vline3 {x y1 y2} {
 # source and drain stripes are vertical metal1 at pitch l + 0.29. With gate
 # contacts on one side only (sided 1 below, -1 above), the stripes sit off
 # centre and leave the ring through its other edge. The record keeps what
-# routing needs. The source stripe (0 or nf) is tied to the ring beside it.
+# routing needs. The source stripe (0, nf or both) is tied to the ring beside
+# it, and a source of -1 stays off the ring.
 set mos [dict create]
 
 proc mos {name kind x y w l nf sided {source 0}} {
     global mos
-    set type [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set type [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt} $kind]
+    if {$kind eq "pl"} { set kind p }
     set options [list w $w l $l nf $nf guard 1]
     if {$sided == 1} { lappend options topc 0 botc 1 }
     if {$sided == -1} { lappend options topc 1 botc 0 }
@@ -52,9 +54,10 @@ proc mos {name kind x y w l nf sided {source 0}} {
     # tie the source to the guard ring, which is the body
     set half [dict get $mos $name half_width]
     set ys [dict get $mos $name ys]
-    if {$source == 0} {
+    if {$source == 0 || $source eq "both"} {
         rect locali [expr {$x - $half + 0.23}] [expr {$ys - 0.1}] [stripe $name 0] [expr {$ys + 0.1}]
-    } else {
+    }
+    if {$source == $nf || $source eq "both"} {
         rect locali [stripe $name $nf] [expr {$ys - 0.1}] [expr {$x + $half - 0.23}] [expr {$ys + 0.1}]
     }
 }
@@ -132,9 +135,10 @@ proc gate_down {name y {via 1}} {
 }
 
 # Floorplan
-# From the bottom: the load resistor array, a gate channel, the small
-# devices, a source-drain channel, the input pair, its input tracks and
-# the bias mirror. Supplies: VSSA on the resistor ring, VDDA on the mirror.
+# From the bottom: the load resistor array, a gate channel, the second
+# stage and the inverters, a source-drain channel, the first stage's pair
+# and tail, the followers side by side, their source mirror and the bias
+# row. VDDA rises on metal3 along the west edge and VSSA along the east.
 set x_mid 25.0
 set n_side 16
 set bodies [expr {2 * $n_side + 2}]
@@ -147,7 +151,7 @@ set y_ring_bottom [expr {$y_res - $res_height / 2.0 + 0.15}]
 # Load resistors
 # 2 x 16 bodies of 43.5 um in one ring, ordered A B B A from the bottom
 # with a dummy at each end. Both strings start at the top on the west side
-# and end at VSSA at the bottom; each turns through a metal1 jumper where
+# and end at VDDA at the bottom; each turns through a metal1 jumper where
 # its bodies are neighbours and a metal2 jumper over two of the other's.
 puts "placing the load resistors"
 device loads sky130_fd_pr__res_high_po_0p35 $x_mid $y_res 90 \
@@ -185,272 +189,358 @@ foreach name {A B} {
     }
 }
 
-# tie the lower string ends and both dummies to the ring
+# tie both dummies to the ring
 set x_west [dict get $x_jumper west]
 set x_east [dict get $x_jumper east]
-rect metal1 [expr {$x_west - 0.125}] $y_ring_bottom [expr {$x_west + 0.125}] [expr {[body_y 2] + 0.125}]
+rect metal1 [expr {$x_west - 0.125}] $y_ring_bottom [expr {$x_west + 0.125}] [expr {[body_y 0] + 0.125}]
 rect metal1 [expr {$x_east - 0.125}] $y_ring_bottom [expr {$x_east + 0.125}] [expr {[body_y 0] + 0.125}]
 set k_top [expr {$bodies - 1}]
 foreach x [list $x_west $x_east] {
     rect metal1 [expr {$x - 0.125}] [expr {[body_y $k_top] - 0.125}] [expr {$x + 0.125}] [expr {$y_ring_top + 0.23}]
 }
 
+
+# join the lower string ends and take them to the VDDA spine
+set x_vdda 0.75
+set y_vdda_foot [expr {([body_y 1] + [body_y 2]) / 2.0}]
+rect metal1 [expr {$x_west - 0.13}] [expr {[body_y 1] - 0.125}] [expr {$x_west + 0.13}] [expr {[body_y 2] + 0.125}]
+via1 $x_west $y_vdda_foot v
+track $y_vdda_foot $x_vdda $x_west
+via2 $x_vdda $y_vdda_foot
+
 # Gate channel
-set y_gate_a [expr {$y_ring_top + 0.98}]
-set y_shield [expr {$y_gate_a + 0.6}]
-set y_gate_b [expr {$y_shield + 0.6}]
-set y_gate_c [expr {$y_gate_b + 0.6}]
+set y_gate [expr {$y_ring_top + 0.98}]
+foreach net {a shield b d3 d4 e n1} {
+    set gate($net) $y_gate
+    set y_gate [expr {$y_gate + 0.6}]
+}
 
 # bring the string tops up to their tracks
 set x_load_a 2.3
 set x_load_b 1.6
 via1 $x_load_a [body_y [expr {2 * $n_side}]]
-rect metal2 [expr {$x_load_a - 0.13}] [body_y [expr {2 * $n_side}]] [expr {$x_load_a + 0.13}] $y_gate_a
+rect metal2 [expr {$x_load_a - 0.13}] [body_y [expr {2 * $n_side}]] [expr {$x_load_a + 0.13}] [expr {$gate(a) + 0.13}]
 via1 $x_load_b [body_y [expr {2 * $n_side - 1}]]
-rect metal2 [expr {$x_load_b - 0.13}] [body_y [expr {2 * $n_side - 1}]] [expr {$x_load_b + 0.13}] $y_gate_b
+rect metal2 [expr {$x_load_b - 0.13}] [body_y [expr {2 * $n_side - 1}]] [expr {$x_load_b + 0.13}] [expr {$gate(b) + 0.13}]
 
-# Small devices
-# Clamps and cascodes sit to the west. The second stage's pair lies between
-# the two halves of its mirror and next to the first inverter, which keeps
-# Z, the slowest node, short.
-puts "placing the small devices"
-set y_small [expr {$y_gate_c + 0.6 + 2.92}]
+# Second stage and inverters
+# The pair sits between the two halves of its mirror, and each output
+# device sits next to the one it drives, so that Z and E stay short.
+puts "placing the second stage"
+set y_small [expr {$y_gate + 2.92}]
 set row {
-    XMK1 p 0.42 0.5 1.3 1 0
-    XMC1 p 4 0.5 1.3 1 0
-    XMC2 p 4 0.5 1.3 1 0
-    XMK2 p 0.42 0.5 0.6 1 0
-    XMN4 n 1 2 0.6 1 0
-    XMP4 p 4 0.5 0 1 0
-    XMP3 p 4 0.5 0.6 1 0
-    XMN3 n 1 2 0.6 1 1
+    XMNE n 1 2 0.6 1 0
+    XMP3M pl 3 2 0 1 0
+    XMP3D pl 3 2 0.6 1 0
+    XMN3 n 4 0.5 0 1 -1
+    XMN4 n 4 0.5 0.6 1 -1
+    XMP4D pl 3 2 0 1 0
+    XMP4M pl 3 2 0.6 1 0
+    XMNZ n 1 2 0.6 1 0
     XMNI1 n 0.42 0.15 0.6 -1 0
     XMPI1 p 0.42 0.15 0.6 -1 0
     XMNI2 n 0.65 0.15 0.6 1 0
     XMPI2 p 1.3 0.15 0.6 1 0
 }
-set x 0.5
-set gaps {}
+set x 1.0
 foreach {name kind w l gap_after sided source} $row {
     set half [expr {($l + 0.29 + 1.67) / 2.0}]
     mos $name $kind [expr {$x + $half}] $y_small $w $l 1 $sided $source
-    set x [expr {$x + 2 * $half}]
-    lappend gaps [expr {$x + $gap_after / 2.0}]
-    set x [expr {$x + $gap_after}]
+    set x [expr {$x + 2 * $half + $gap_after}]
 }
 set y_small_top [expr {$y_small + 2.92}]
-lassign $gaps gap_k1 - gap_c2 gap_k2
 
-# tie the clamps' drains to their gates, both on VSSA
-foreach name {XMK1 XMK2} {
+# tie the diodes' drains to their gates
+foreach name {XMNE XMP3D XMP4D} {
     set xd [stripe $name 1]
     set yp [pad_y $name -1]
     rect metal1 [expr {[dict get $mos $name x] + 0.15}] [expr {$yp - 0.115}] [expr {$xd + 0.115}] [expr {[dict get $mos $name ys] - 0.1}]
 }
 
-# take the VSSA gates and the NMOS rings down to the resistor ring
-foreach name {XMK1 XMC1 XMC2 XMK2} {
-    gate_down $name $y_ring_top 0
-}
-foreach name {XMN4 XMN3 XMNI1 XMNI2} {
+# take the NMOS rings down to the resistor ring
+foreach name {XMNE XMN3 XMNZ XMNI1 XMNI2} {
     set x_ring [expr {[left_edge $name] + 0.265}]
     vline $x_ring $y_ring_top [expr {[bottom_edge $name] + 0.5}]
+    dict set mos $name ring $x_ring
 }
 
-# second stage gates
-gate_down XMP3 $y_gate_a
-gate_down XMP4 $y_gate_b
-track $y_gate_a $x_load_a [dict get $mos XMP3 x]
-track $y_gate_b $x_load_b [dict get $mos XMP4 x]
-
-# shield A from B with a VSSA track, tied to the VSSA gates that cross it
-track $y_shield 2.8 [dict get $mos XMP3 x]
-foreach name {XMC1 XMC2 XMK2} {
-    via1 [dict get $mos $name x] $y_shield v
+# A and B to the second stage's pair, with VSSA between them
+gate_down XMN3 $gate(a)
+gate_down XMN4 $gate(b)
+track $gate(a) $x_load_a [dict get $mos XMN3 x]
+track $gate(b) $x_load_b [dict get $mos XMN4 x]
+track $gate(shield) 2.8 [expr {[dict get $mos XMN4 x] + 0.5}]
+foreach name {XMNE XMN3} {
+    via1 [dict get $mos $name ring] $gate(shield) v
 }
 
-# mirror gates, and N1 from the first inverter to the second
-foreach name {XMN4 XMN3 XMNI2 XMPI2} {
-    gate_down $name $y_gate_c
+# mirror gates, E and N1
+foreach {net names} {d3 {XMP3M XMP3D} d4 {XMP4D XMP4M} e {XMNE XMNZ} n1 {XMNI2 XMPI2}} {
+    foreach name $names {
+        gate_down $name $gate($net)
+    }
+    track $gate($net) [dict get $mos [lindex $names 0] x] [dict get $mos [lindex $names 1] x]
 }
-track $y_gate_c $gap_k2 [dict get $mos XMN3 x]
-down_to XMNI1 1 $y_gate_c
-down_to XMPI1 1 $y_gate_c
-track $y_gate_c [stripe XMNI1 1] [dict get $mos XMPI2 x]
+down_to XMNI1 1 $gate(n1)
+down_to XMPI1 1 $gate(n1)
+track $gate(n1) [stripe XMNI1 1] [dict get $mos XMPI2 x]
 
 # Source-drain channel
 set y_sd1 [expr {$y_small_top + 0.6}]
 set y_sd2 [expr {$y_sd1 + 0.6}]
 set y_sd3 [expr {$y_sd2 + 0.6}]
-set y_sd4 [expr {$y_sd3 + 0.6}]
 
-# A and B, with their links down to the gate channel
-up_to XMK1 0 $y_sd1
-up_to XMC1 1 $y_sd1
-track $y_sd1 [stripe XMK1 0] [stripe XMC1 1]
-vline $gap_k1 $y_gate_a $y_sd1
-via1 $gap_k1 $y_gate_a v
-via1 $gap_k1 $y_sd1 v
-track $y_gate_a $x_load_a $gap_k1
-up_to XMC2 1 $y_sd1
-up_to XMK2 0 $y_sd1
-track $y_sd1 [stripe XMC2 1] [stripe XMK2 0]
-vline $gap_c2 $y_gate_b $y_sd1
-via1 $gap_c2 $y_gate_b v
-via1 $gap_c2 $y_sd1 v
-
-# TAIL2 to the second stage's sources
-up_to XMP3 0 $y_sd1
-up_to XMP4 0 $y_sd1
-track $y_sd1 [stripe XMP3 0] [stripe XMP4 0]
-set x_tail2 [expr {([stripe XMP3 0] + [stripe XMP4 0]) / 2.0}]
-via2 $x_tail2 $y_sd1
-
-# Z from the second stage to the first inverter, all on the lowest track
-up_to XMP3 1 $y_sd1
-up_to XMN3 0 $y_sd1
+# E, D3, D4, Z and OUT share the lowest track
+foreach {net from to} {E XMNE XMP3M D3 XMP3D XMN3 D4 XMN4 XMP4D Z XMP4M XMNZ OUT XMNI2 XMPI2} {
+    up_to $from 1 $y_sd1
+    up_to $to 1 $y_sd1
+    track $y_sd1 [stripe $from 1] [stripe $to 1]
+}
 gate_up XMNI1 $y_sd1
 gate_up XMPI1 $y_sd1
-track $y_sd1 [stripe XMP3 1] [dict get $mos XMPI1 x]
-
-# D from the second stage to the mirror
-up_to XMP4 1 $y_sd3
-up_to XMN4 1 $y_sd3
-track $y_sd3 $gap_k2 [stripe XMP4 1]
-vline $gap_k2 $y_gate_c $y_sd3
-via1 $gap_k2 $y_gate_c v
-via1 $gap_k2 $y_sd3 v
-
-# OUT
-up_to XMNI2 1 $y_sd1
-up_to XMPI2 1 $y_sd1
-track $y_sd1 [stripe XMNI2 1] 49.7
+track $y_sd1 [stripe XMNZ 1] [dict get $mos XMPI1 x]
+track $y_sd1 [stripe XMPI2 1] 49.7
 pin OUT metal2 49.4 [expr {$y_sd1 - 0.13}] 50.0 [expr {$y_sd1 + 0.13}]
 
-# VDDA to the inverters, the first through its ring
+# TAIL2 leaves east along its own track
+set x_tail2 34.5
+up_to XMN3 0 $y_sd2
+up_to XMN4 0 $y_sd2
+track $y_sd2 [stripe XMN3 0] $x_tail2
+via2 $x_tail2 $y_sd2
+
+# VDDA to the PMOS sources, the first inverter through its ring
+foreach name {XMP3M XMP3D XMP4D XMP4M XMPI2} {
+    up_to $name 0 $y_sd3
+}
 set x_ring_pi1 [expr {[left_edge XMPI1] + 0.265}]
-vline $x_ring_pi1 $y_small $y_sd2
-via1 $x_ring_pi1 $y_sd2 v
-up_to XMPI2 0 $y_sd2
-track $y_sd2 $x_ring_pi1 49.6
+vline $x_ring_pi1 $y_small $y_sd3
+via1 $x_ring_pi1 $y_sd3 v
+track $y_sd3 $x_vdda [stripe XMPI2 0]
+via2 $x_vdda $y_sd3
 
-# P1 and P2 from the pair, offset from the stripe vias
-foreach {name x_offset} {XMC1 -0.5 XMC2 0.5} {
-    up_to $name 0 $y_sd4
-    set x_drop [expr {[stripe $name 0] + $x_offset}]
-    track $y_sd4 [stripe $name 0] $x_drop
-    via2 $x_drop $y_sd4
-    dict set drops $name $x_drop
-}
-
-# Input pair
-# Twelve units of two 6 um fingers in one row, XMP1 (A) and XMP2 (B) as
-# A B B A A B B A A B B A, with a dummy at each end. Inside the row three
-# metal2 bars collect TAIL (sources), P1 and P2 (drains).
-puts "placing the input pair"
-set pair_w 6
-set y_pair [expr {$y_sd4 + 0.6 + ($pair_w + 2.19) / 2.0}]
-set unit_pitch 3.25
-set x_unit0 [expr {$x_mid - 6.5 * $unit_pitch}]
-set y_bar_tail [expr {$y_pair + 1.3}]
-set y_bar_p1 [expr {$y_pair - 0.1}]
-set y_bar_p2 [expr {$y_pair - 1.6}]
-set y_inp [expr {$y_pair + $pair_w / 2.0 + 1.7}]
-set y_inn [expr {$y_pair + $pair_w / 2.0 + 2.3}]
-set order {D A B B A A B B A A B B A D}
-set x_inp_end 0
-set x_inn_end 0
-for {set i 0} {$i < 14} {incr i} {
+# First stage
+# Units of one 6 um finger, D A B B A D, then the tail in the same ring.
+# Inside the row metal2 bars collect A, TAIL and B, with TAIL between A and B.
+puts "placing the first stage"
+set y_pair [expr {$y_sd3 + 0.6 + 3.9}]
+set unit_width [expr {3.29 + 1.67}]
+set order {D A B B A D}
+set x 0.8
+for {set i 0} {$i < 6} {incr i} {
     set role [lindex $order $i]
-    set name pair$i
-    set x [expr {$x_unit0 + $i * $unit_pitch}]
-    mos $name p $x $y_pair $pair_w 0.5 2 0
-    gate_bar $name 1
+    set name unit$i
+    mos $name n [expr {$x + $unit_width / 2.0}] $y_pair 6 3 1 -1 [expr {$role eq "D" ? "both" : -1}]
+    set x [expr {$x + $unit_width}]
+}
+set tail_width [expr {7 * 2.29 + 1.67}]
+mos XMNT n [expr {$x + $tail_width / 2.0}] $y_pair 2 2 7 -1 0
+set ys_pair [dict get $mos unit0 ys]
+set y_bar_a [expr {$ys_pair + 1.5}]
+set y_bar_tail $ys_pair
+set y_bar_b [expr {$ys_pair - 1.5}]
+set y_bar_vss [expr {$ys_pair + 0.6}]
+
+# tie the dummies' gates to their sources
+foreach name {unit0 unit5} {
+    set x [dict get $mos $name x]
+    rect metal1 [expr {[stripe $name 0] - 0.115}] [expr {[stripe_top $name] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[pad_y $name 1] + 0.115}]
+}
+
+# collect drains and sources
+foreach i {1 2 3 4} {
+    set name unit$i
     via1 [stripe $name 0] $y_bar_tail v
-    via1 [stripe $name 2] $y_bar_tail v
-    set y_top_pad [pad_y $name 1]
-    switch $role {
-        D {
-            via1 $x $y_bar_tail v
-            rect metal1 [expr {[stripe $name 0] - 0.115}] [expr {[stripe_top $name] - 0.2}] \
-                [expr {$x - 0.625 + 0.1}] [expr {$y_top_pad + 0.115}]
-        }
-        A {
-            via1 $x $y_bar_p1 v
-            vline $x $y_top_pad $y_inp
-            via1 $x $y_inp v
-            set x_inp_end $x
-        }
-        B {
-            via1 $x $y_bar_p2 v
-            vline $x $y_top_pad $y_inn
-            via1 $x $y_inn v
-            set x_inn_end $x
-        }
-    }
+    via1 [stripe $name 1] [expr {[lindex $order $i] eq "A" ? $y_bar_a : $y_bar_b}] v
 }
-set x_pair_first [stripe pair0 0]
-set x_pair_last [stripe pair13 2]
-track $y_bar_tail $x_pair_first $x_pair_last
-track $y_bar_p1 [dict get $drops XMC1] $x_pair_last
-track $y_bar_p2 $x_pair_first $x_pair_last
-foreach name {XMC1 XMC2} bar [list $y_bar_p1 $y_bar_p2] {
-    set x_drop [dict get $drops $name]
-    via2 $x_drop $bar
-    vline3 $x_drop $y_sd4 $bar
+for {set k 0} {$k <= 7} {incr k} {
+    via1 [stripe XMNT $k] [expr {$k % 2 ? $y_bar_tail : $y_bar_vss}] v
 }
-track $y_inp 0.3 $x_inp_end
-track $y_inn 0.3 $x_inn_end
-pin INP metal2 0.0 [expr {$y_inp - 0.13}] 0.6 [expr {$y_inp + 0.13}]
-pin INN metal2 0.0 [expr {$y_inn - 0.13}] 0.6 [expr {$y_inn + 0.13}]
+track $y_bar_a [stripe unit1 1] [stripe unit4 1]
+track $y_bar_b [stripe unit2 1] [stripe unit3 1]
+track $y_bar_tail [stripe unit1 0] [stripe XMNT 7]
+track $y_bar_vss [stripe XMNT 0] [stripe XMNT 6]
 
-# Bias mirror
-# XMPS, the IB_DISC diode and XMPT in one row on VDDA, gates joined on a
-# metal1 bar below. Sources meet on a metal2 bar above the middle and
-# drains on one below it.
-puts "placing the bias mirror"
-set y_mirror [expr {$y_pair + $pair_w / 2.0 + 2.9 + 3.095}]
-set x 0.3
-foreach {name nf} {XMPS 6 XMPB 1 XMPT 12} {
-    set half [expr {($nf * 2.29 + 1.67) / 2.0}]
-    mos $name p [expr {$x + $half}] $y_mirror 4 2 $nf 0
-    set x [expr {$x + 2 * $half}]
+# A and B rise on metal3 from the gate channel
+foreach {x_rise y_from y_to} [list 12.0 $gate(a) $y_bar_a 17.0 $gate(b) $y_bar_b] {
+    via2 $x_rise $y_from
+    via2 $x_rise $y_to
+    vline3 $x_rise $y_from $y_to
 }
-set y_vdda [expr {$y_mirror + 0.9}]
-set y_drain [expr {$y_mirror - 0.9}]
-set y_bias [pad_y XMPS -1]
-rect metal1 0.3 [expr {$y_bias - 0.115}] [expr {$x - 0.3}] [expr {$y_bias + 0.115}]
-foreach {name nf} {XMPS 6 XMPB 1 XMPT 12} {
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 0} {
-            via1 [stripe $name $k] $y_vdda v
-        } elseif {$name ne "XMPB"} {
-            via1 [stripe $name $k] $y_drain v
-        }
-    }
+
+# Channel under the followers: FN, FP and VSSA
+set y_fn [expr {$y_pair + 3.9 + 0.6}]
+set y_fp [expr {$y_fn + 0.6}]
+set y_vss [expr {$y_fp + 0.6}]
+foreach i {1 2 3 4} {
+    set name unit$i
+    gate_bar $name 1
+    set y_to [expr {[lindex $order $i] eq "A" ? $y_fp : $y_fn}]
+    vline [dict get $mos $name x] [pad_y $name 1] $y_to
+    via1 [dict get $mos $name x] $y_to v
 }
-track $y_vdda 0.3 49.6
-track $y_drain [stripe XMPS 1] $x_tail2
-track $y_drain [stripe XMPT 1] [stripe XMPT 11]
+gate_bar XMNT 1
+set x_ring_pair [expr {[left_edge unit0] + 0.265}]
+vline $x_ring_pair [expr {$y_pair + 2.0}] $y_vss
+via1 $x_ring_pair $y_vss v
 
-# tie the IB_DISC diode's drain to the gate bar
-set x_diode [stripe XMPB 1]
-rect metal1 [expr {$x_diode - 0.115}] [expr {$y_bias}] [expr {$x_diode + 0.115}] [expr {$y_mirror - 1.9}]
-pin IB_DISC metal1 0.0 [expr {$y_bias - 0.115}] 0.6 [expr {$y_bias + 0.115}]
-pin VDDA metal2 0.0 [expr {$y_vdda - 0.13}] 0.6 [expr {$y_vdda + 0.13}]
+# Followers
+# Two fingers of 25 um each, side by side about the centre line, each in its
+# own well on its source. The wells keep 1.6 um apart.
+puts "placing the followers"
+set follower_width [expr {2 * 8.29 + 1.67}]
+set y_follower [expr {$y_vss + 0.6 + 13.42}]
+set x_f1 [expr {$x_mid - 0.8 - $follower_width / 2.0}]
+set x_f2 [expr {$x_mid + 0.8 + $follower_width / 2.0}]
+mos XMF1 pl $x_f1 $y_follower 25 8 2 -1 both
+mos XMF2 pl $x_f2 $y_follower 25 8 2 -1 both
+down_to XMF1 0 $y_fp
+down_to XMF2 0 $y_fn
+down_to XMF1 1 $y_vss
+down_to XMF2 1 $y_vss
+gate_bar XMF1 1
+gate_bar XMF2 1
 
-# TAIL and TAIL2 down to the pair and the second stage
-set x_tail [expr {[stripe XMPT 6] + 0.6}]
-via2 $x_tail $y_drain
-via2 $x_tail $y_bar_tail
-vline3 $x_tail $y_bar_tail $y_drain
-via2 $x_tail2 $y_drain
-vline3 $x_tail2 $y_sd1 $y_drain
+# Channel above the followers: INN, VDDA, INP and the mirror's drains
+set y_inn [expr {$y_follower + 13.42 + 0.6}]
+set y_vdd [expr {$y_inn + 0.6}]
+set y_inp [expr {$y_vdd + 0.6}]
+set y_drain [expr {$y_inp + 0.6}]
+foreach {name y} [list XMF1 $y_inp XMF2 $y_inn] {
+    vline [dict get $mos $name x] [pad_y $name 1] $y
+    via1 [dict get $mos $name x] $y v
+}
+track $y_inp $x_f1 41.8
+track $y_inn 2.0 $x_f2
+pin INP metal2 40.8 [expr {$y_inp - 0.13}] 41.8 [expr {$y_inp + 0.13}]
+pin INN metal2 2.2 [expr {$y_inn - 0.13}] 2.9 [expr {$y_inn + 0.13}]
 
-# VDDA down the east edge to the inverters
-via1 49.6 $y_vdda v
-via1 49.6 $y_sd2 v
-vline 49.6 $y_sd2 $y_vdda
+# Follower sources and bias
+# The long source devices sit above their followers, the IB_DISC diode and
+# its copy between them, all in one ring on VDDA.
+puts "placing the bias"
+set y_mirror [expr {$y_drain + 0.6 + 2.92}]
+set long_width [expr {16.29 + 1.67}]
+set x 3.08
+foreach {name w l} {XMSP 4 16 XMPB 4 2 XMSR 4 2 XMSN 4 16} {
+    set width [expr {$l + 0.29 + 1.67}]
+    mos $name p [expr {$x + $width / 2.0}] $y_mirror $w $l 1 -1 0
+    set x [expr {$x + $width}]
+}
+down_to XMSP 0 $y_vdd
+track $y_vdd $x_vdda 47.0
+via2 $x_vdda $y_vdd
+pin VDDA metal2 36.0 [expr {$y_vdd - 0.13}] 37.0 [expr {$y_vdd + 0.13}]
+
+# FP and FN down on metal3 to the followers' sources
+foreach {name y_to} [list XMSP $y_fp XMSN $y_fn] {
+    set x_drop [stripe $name 1]
+    down_to $name 1 $y_drain
+    via2 $x_drop $y_drain
+    via2 $x_drop $y_to
+    vline3 $x_drop $y_to $y_drain
+}
+track $y_fp [stripe XMF1 0] [stripe XMSP 1]
+track $y_fn [dict get $mos unit2 x] [stripe XMSN 1]
+track $y_vss $x_ring_pair 49.55
+via2 49.55 $y_vss
+
+# IB_DISC diode and its copy
+foreach name {XMPB XMSR XMSP XMSN} {
+    gate_bar $name 1
+}
+set xd [stripe XMPB 1]
+rect metal1 [expr {[dict get $mos XMPB x] + 0.15}] [expr {[dict get $mos XMPB ys] + 0.1}] \
+    [expr {$xd + 0.115}] [expr {[pad_y XMPB 1] + 0.115}]
+set y_ib [pad_y XMPB 1]
+via1 [dict get $mos XMPB x] $y_ib
+via1 [dict get $mos XMSR x] $y_ib
+track $y_ib [dict get $mos XMPB x] [dict get $mos XMSR x]
+pin IB_DISC metal1 22.9 [expr {$y_ib - 0.115}] 23.8 [expr {$y_ib + 0.115}]
+
+# NREF from XMSR over to its riser
+set x_nref 32.5
+down_to XMSR 1 $y_drain
+track $y_drain [stripe XMSR 1] $x_nref
+via2 $x_nref $y_drain
+via1 $x_nref [pad_y XMNT 1]
+via2 $x_nref [pad_y XMNT 1]
+
+# Bias row
+# The FREF diode, its two cascaded sinks, the NREF diode and TAIL2's source,
+# all gates below on one channel with the source mirror's.
+set y_nref [expr {$y_mirror + 2.92 + 0.6}]
+set y_fref [expr {$y_nref + 0.6}]
+set y_bias [expr {$y_fref + 0.6 + 1.92}]
+set row {
+    XMFD p 2 16 1 0.6 0
+    XMFR1 n 2 2 1 0 -1
+    XMFR2 n 2 2 1 0 0
+    XMNR n 2 2 1 0 0
+    XMT2 n 2 2 5 0 0
+}
+set x 3.0
+foreach {name kind w l nf gap_after source} $row {
+    set width [expr {$nf * ($l + 0.29) + 1.67}]
+    mos $name $kind [expr {$x + $width / 2.0}] $y_bias $w $l $nf 1 $source
+    set x [expr {$x + $width + $gap_after}]
+}
+foreach name {XMFD XMNR} {
+    set xd [stripe $name 1]
+    set yp [pad_y $name -1]
+    rect metal1 [expr {[dict get $mos $name x] + 0.15}] [expr {$yp - 0.115}] [expr {$xd + 0.115}] [expr {[dict get $mos $name ys] - 0.1}]
+}
+
+# NREF and FREF gates
+foreach name {XMFR1 XMFR2 XMNR} {
+    gate_down $name $y_nref
+}
+gate_bar XMT2 -1
+set x_t2_gate [stripe XMT2 2]
+rect metal1 [expr {$x_t2_gate + 0.5}] [expr {$y_nref - 0.13}] [expr {$x_t2_gate + 0.73}] [pad_y XMT2 -1]
+via1 [expr {$x_t2_gate + 0.615}] $y_nref v
+track $y_nref [dict get $mos XMFR1 x] [expr {$x_t2_gate + 0.615}]
+via2 $x_nref $y_nref
+vline3 $x_nref [pad_y XMNT 1] $y_nref
+gate_down XMFD $y_fref
+foreach name {XMSP XMSN} {
+    vline [dict get $mos $name x] [pad_y $name 1] $y_fref
+    via1 [dict get $mos $name x] $y_fref v
+}
+track $y_fref [dict get $mos XMFD x] [dict get $mos XMSN x]
+
+# TAIL2 and VSSA bars inside XMT2
+set ys_t2 [dict get $mos XMT2 ys]
+for {set k 0} {$k <= 5} {incr k} {
+    via1 [stripe XMT2 $k] [expr {$k % 2 ? $ys_t2 - 0.5 : $ys_t2 + 0.5}] v
+}
+track [expr {$ys_t2 - 0.5}] $x_tail2 [stripe XMT2 5]
+via2 $x_tail2 [expr {$ys_t2 - 0.5}]
+vline3 $x_tail2 $y_sd2 [expr {$ys_t2 - 0.5}]
+track [expr {$ys_t2 + 0.5}] [stripe XMT2 0] 49.55
+via2 49.55 [expr {$ys_t2 + 0.5}]
+
+# Top channel: FRS, FREF and VDDA
+set y_frs [expr {$y_bias + 1.92 + 0.6}]
+set y_fref_top [expr {$y_frs + 0.6}]
+set y_vdda_top [expr {$y_fref_top + 0.6}]
+up_to XMFR1 0 $y_frs
+up_to XMFR2 1 $y_frs
+track $y_frs [stripe XMFR1 0] [stripe XMFR2 1]
+up_to XMFR1 1 $y_fref_top
+up_to XMFD 1 $y_fref_top
+track $y_fref_top [stripe XMFD 1] [stripe XMFR1 1]
+up_to XMFD 0 $y_vdda_top
+track $y_vdda_top $x_vdda [stripe XMFD 0]
+via2 $x_vdda $y_vdda_top
+vline3 $x_vdda $y_vdda_foot $y_vdda_top
+
+# VSSA spine on the east edge, from the resistor ring up
+rect metal1 49.3 $y_ring_top 49.8 [expr {$y_ring_top + 0.7}]
+via1 49.55 [expr {$y_ring_top + 0.45}]
+via2 49.55 [expr {$y_ring_top + 0.45}]
+vline3 49.55 [expr {$y_ring_top + 0.3}] [expr {$ys_t2 + 0.7}]
 
 pin VSSA metal1 0.7 $y_ring_bottom 1.2 [expr {$y_ring_bottom + 0.23}]
 
