@@ -270,9 +270,7 @@ gate_down XMN4 $gate(b)
 track $gate(a) $x_load_a [dict get $mos XMN3 x]
 track $gate(b) $x_load_b [dict get $mos XMN4 x]
 track $gate(shield) 2.8 [expr {[dict get $mos XMN4 x] + 0.5}]
-foreach name {XMNE XMN3} {
-    via1 [dict get $mos $name ring] $gate(shield) v
-}
+via1 [dict get $mos XMN3 ring] $gate(shield) v
 
 # mirror gates, E and N1
 foreach {net names} {d3 {XMP3M XMP3D} d4 {XMP4D XMP4M} e {XMNE XMNZ} n1 {XMNI2 XMPI2}} {
@@ -360,7 +358,8 @@ for {set k 0} {$k <= 7} {incr k} {
 track $y_bar_a [stripe unit1 1] [stripe unit4 1]
 track $y_bar_b [stripe unit2 1] [stripe unit3 1]
 track $y_bar_tail [stripe unit1 0] [stripe XMNT 7]
-track $y_bar_vss [stripe XMNT 0] [stripe XMNT 6]
+track $y_bar_vss [stripe XMNT 0] 49.55
+via2 49.55 $y_bar_vss
 
 # A and B rise on metal3 from the gate channel
 foreach {x_rise y_from y_to} [list 12.0 $gate(a) $y_bar_a 17.0 $gate(b) $y_bar_b] {
@@ -428,7 +427,9 @@ foreach {name w l} {XMSP 4 16 XMPB 4 2 XMSR 4 2 XMSN 4 16} {
     mos $name p [expr {$x + $width / 2.0}] $y_mirror $w $l 1 -1 0
     set x [expr {$x + $width}]
 }
-down_to XMSP 0 $y_vdd
+foreach name {XMSP XMPB XMSR XMSN} {
+    down_to $name 0 $y_vdd
+}
 track $y_vdd $x_vdda 47.0
 via2 $x_vdda $y_vdd
 pin VDDA metal2 36.0 [expr {$y_vdd - 0.13}] 37.0 [expr {$y_vdd + 0.13}]
@@ -441,7 +442,7 @@ foreach {name y_to} [list XMSP $y_fp XMSN $y_fn] {
     via2 $x_drop $y_to
     vline3 $x_drop $y_to $y_drain
 }
-track $y_fp [stripe XMF1 0] [stripe XMSP 1]
+track $y_fp [stripe XMF1 0] [dict get $mos unit4 x]
 track $y_fn [dict get $mos unit2 x] [stripe XMSN 1]
 track $y_vss $x_ring_pair 49.55
 via2 49.55 $y_vss
@@ -518,7 +519,11 @@ for {set k 0} {$k <= 5} {incr k} {
 track [expr {$ys_t2 - 0.5}] $x_tail2 [stripe XMT2 5]
 via2 $x_tail2 [expr {$ys_t2 - 0.5}]
 vline3 $x_tail2 $y_sd2 [expr {$ys_t2 - 0.5}]
-track [expr {$ys_t2 + 0.5}] [stripe XMT2 0] 49.55
+set x_ring_fr1 [expr {[left_edge XMFR1] + 0.265}]
+foreach x [list $x_ring_fr1 [stripe XMFR2 0] [stripe XMNR 0]] {
+    via1 $x [expr {$ys_t2 + 0.5}] v
+}
+track [expr {$ys_t2 + 0.5}] $x_ring_fr1 49.55
 via2 49.55 [expr {$ys_t2 + 0.5}]
 
 # Top channel: FRS, FREF and VDDA
