@@ -236,7 +236,7 @@ set row {
     XMN4 n 4 0.5 0.6 1 -1
     XMP4D pl 3 2 0 1 0
     XMP4M pl 3 2 0.6 1 0
-    XMNZ n 1 2 0.6 1 0
+    XMNZ n 1 2 0.6 1 1
     XMNI1 n 0.42 0.15 0.6 -1 0
     XMPI1 p 0.42 0.15 0.6 -1 0
     XMNI2 n 0.65 0.15 0.6 1 0
@@ -289,22 +289,26 @@ set y_sd2 [expr {$y_sd1 + 0.6}]
 set y_sd3 [expr {$y_sd2 + 0.6}]
 
 # E, D3, D4, Z and OUT share the lowest track
-foreach {net from to} {E XMNE XMP3M D3 XMP3D XMN3 D4 XMN4 XMP4D Z XMP4M XMNZ OUT XMNI2 XMPI2} {
+foreach {net from to} {E XMNE XMP3M D3 XMP3D XMN3 D4 XMN4 XMP4D OUT XMNI2 XMPI2} {
     up_to $from 1 $y_sd1
     up_to $to 1 $y_sd1
     track $y_sd1 [stripe $from 1] [stripe $to 1]
 }
+
+# XMNZ drains on its west stripe, next to XMP4M
+up_to XMP4M 1 $y_sd1
+up_to XMNZ 0 $y_sd1
 gate_up XMNI1 $y_sd1
 gate_up XMPI1 $y_sd1
-track $y_sd1 [stripe XMNZ 1] [dict get $mos XMPI1 x]
+track $y_sd1 [stripe XMP4M 1] [dict get $mos XMPI1 x]
 track $y_sd1 [stripe XMPI2 1] 49.7
 pin OUT metal2 49.4 [expr {$y_sd1 - 0.13}] 50.0 [expr {$y_sd1 + 0.13}]
 
-# TAIL2 leaves east along its own track
-set x_tail2 34.5
+# TAIL2 rises between the pair's sources, away from Z
 up_to XMN3 0 $y_sd2
 up_to XMN4 0 $y_sd2
-track $y_sd2 [stripe XMN3 0] $x_tail2
+set x_tail2 [expr {([stripe XMN3 0] + [stripe XMN4 0]) / 2.0}]
+track $y_sd2 [stripe XMN3 0] [stripe XMN4 0]
 via2 $x_tail2 $y_sd2
 
 # VDDA to the PMOS sources, the first inverter through its ring
@@ -362,7 +366,7 @@ track $y_bar_vss [stripe XMNT 0] 49.55
 via2 49.55 $y_bar_vss
 
 # A and B rise on metal3 from the gate channel
-foreach {x_rise y_from y_to} [list 12.0 $gate(a) $y_bar_a 17.0 $gate(b) $y_bar_b] {
+foreach {x_rise y_from y_to} [list 12.0 $gate(a) $y_bar_a 17.7 $gate(b) $y_bar_b] {
     via2 $x_rise $y_from
     via2 $x_rise $y_to
     vline3 $x_rise $y_from $y_to
