@@ -256,69 +256,62 @@ Discriminator
 
    ``$PYTHON_EXE layout/png.py build/gds/sintrim_disc.gds doc/sintrim_disc.png``
 
-The discriminator is 50.00 um wide and 59.42 um high. From the bottom, it
-holds the load resistor array, a gate channel, a row of the small devices, a
-source-drain channel, the input pair with its two input tracks above it, and
-the bias mirror along the top edge.
-
-The 32 load bodies (W 0.35 um, L 43.5 um) lie across the full width in one
-guard ring, with a dummy body at each end. The two strings are interleaved
-as A B B A from the bottom, so that both have their centroid at the centre
-of the array. Each string starts at its top body on the west side and ends
-on VSSA at the bottom. Where two of its bodies are neighbours it turns
-through a metal1 jumper, and where they are not it crosses the other
-string's pair on a metal2 jumper at the opposite end. The ring carries VSSA
-on metal1 along its top and bottom edges.
-
-The input pair is twelve units of two 6 um fingers in one row, with a dummy
-unit at each end, all in one well on TAIL:
+The discriminator is 49.61 um wide and 95.90 um high (4757 um2). From the
+bottom, it holds the load resistor array, a gate channel, the second stage
+with the two inverters, a source-drain channel, the first stage's pair and
+tail, a channel for FP, FN and VSSA, the two followers, a channel for INN,
+VDDA and INP, the followers' source mirror with the IB_DISC diode, a gate
+channel, the bias row and a last channel along the top edge. VDDA rises on
+metal3 along the west edge and VSSA along the east edge, and every ring and
+track of a supply is tied to its rail by metal.
 
 .. list-table::
    :header-rows: 1
 
-   * - Unit
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-     - 11
-     - 12
-     - 13
-   * - Device
-     - dummy
-     - XMP1
-     - XMP2
-     - XMP2
-     - XMP1
-     - XMP1
-     - XMP2
-     - XMP2
-     - XMP1
-     - XMP1
-     - XMP2
-     - XMP2
-     - XMP1
-     - dummy
+   * - Row
+     - Devices, west to east
+   * - Bias
+     - XMFD, XMFR1, XMFR2, XMNR, XMT2
+   * - Source mirror
+     - XMSP, XMPB, XMSR, XMSN
+   * - Followers
+     - XMF1, XMF2
+   * - First stage
+     - dummy, XMN1, XMN2, XMN2, XMN1, dummy, XMNT
+   * - Second stage
+     - XMNE, XMP3M, XMP3D, XMN3, XMN4, XMP4D, XMP4M, XMNZ, XMNI1, XMPI1,
+       XMNI2, XMPI2
+   * - Loads
+     - 34 res_high_po bodies
 
-Three metal2 bars inside the row collect TAIL, P1 and P2. INP and INN run on
-metal2 just above the row and leave on the west edge, away from OUT.
+The 32 load bodies (W 0.35 um, L 43.5 um) lie across the full width in one
+guard ring on VSSA, with a dummy body at each end. The two strings are
+interleaved as A B B A from the bottom, so that both have their centroid at
+the centre of the array. Each string starts at its top body on the west
+side, where A and B leave upwards on metal2, and ends on VDDA at its bottom
+body, also on the west side. Where two of a string's bodies are neighbours
+it turns through a metal1 jumper, and where they are not it crosses the
+other string's pair on a metal2 jumper at the opposite end.
 
-In the row of small devices the clamps and cascodes sit to the west. The
-second stage's pair (XMP4, XMP3, one well on TAIL2) lies between the two
-halves of its mirror, and the first inverter follows XMN3 with its gates
-contacted from above, so Z stays on one short track. The second inverter
-drives OUT on the east edge. Gates leave downwards into the gate channel, where a
-VSSA track runs between A and B, and sources and drains upwards into the
-source-drain channel. TAIL, TAIL2, P1 and P2 cross the pair on metal3. The
-bias mirror (XMPS, the IB_DISC diode, XMPT) shares one VDDA well, and VDDA
-reaches the inverters down the east edge on metal1.
+The followers are two identical devices, each W 50 um and L 8 um drawn as
+two fingers of 25 um, placed side by side 1.6 um apart about the block's
+centre line. Each has its own n-well, and its n-tap ring is tied to its
+source stripes, so the well sits on FP or FN. The schematic gives them ten
+fingers, which would make each follower 84 um long, and netgen sums the
+width of the fingers, so LVS compares the same device. The source devices
+XMSP and XMSN sit above their followers, mirrored about the same line, each
+drawn as one 4 um finger where the schematic gives two of 2 um, because two
+16 um fingers a side would not fit beside each other.
+
+The first stage's pair is four units of one 6 um finger, XMN1 XMN2 XMN2
+XMN1 with a dummy unit at each end, all rings on VSSA. Metal2 bars inside
+the row collect A, TAIL and B, with TAIL between A and B. In the second
+stage the pair (XMN3, XMN4) sits between the two halves of its mirror, and
+XMNZ drains on its west stripe next to XMP4M, so that Z runs on one short
+track to the first inverter's gates. A and B reach the second stage on the
+lowest tracks of the gate channel, with a VSSA track between them, and rise
+to the first stage's bars on metal3. TAIL2 rises on metal3 from between
+XMN3 and XMN4, away from Z.
 
 .. list-table::
    :header-rows: 1
@@ -326,28 +319,30 @@ reaches the inverters down the east edge on metal1.
    * - Port
      - Layer
      - Place
-   * - INP, INN
+   * - INP
      - metal2
-     - west edge, above the input pair
+     - track above the followers, from XMF1's gate east to x = 41.8 um
+   * - INN
+     - metal2
+     - track above the followers, from XMF2's gate west to x = 2.0 um
    * - IB_DISC
      - metal1
-     - west edge, on the bias mirror's gate bar
+     - XMPB's gate contact, x = 22.9 to 23.8 um
    * - OUT
      - metal2
      - east edge, above the inverters
    * - VDDA
      - metal2
-     - west edge, on the bias mirror's source bar
+     - track between INN and INP, across the block
    * - VSSA
      - metal1
      - resistor ring, bottom west corner
 
 The block passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS (25 devices), and ``signoff run signoff/sintrim_disc.toml`` ends with
-SIGNOFF PASS. Its own row ramps INP through INN at 0.3 mV/ns, from 8 mV
-below to 16 mV above, about as PRE crosses a 1000 e- threshold on a
-3000 e- pulse, and measures the time to OUT at half the supply on the
-extracted block alone:
+LVS. Its own row ramps INP through INN at 0.3 mV/ns, from 8 mV below to
+16 mV above, about as PRE crosses a 1000 e- threshold on a 3000 e- pulse,
+and measures the time to OUT at half the supply on the extracted block
+alone:
 
 .. list-table::
    :header-rows: 1
@@ -359,19 +354,22 @@ extracted block alone:
      - ff_hot
    * - Discriminator delay on the ramp, extracted (ns)
      - at most 75
-     - 63.8
-     - 63.3
-     - 65.6
+     - 98.8
+     - 97.1
+     - 102.9
    * - The same on the schematic (ns, not a row)
      -
-     - 39.9
-     - 39.7
-     - 41.2
+     - 66.0
+     - 63.6
+     - 69.7
 
-The extracted block has 265 fF of wiring capacitance in all. Z, A and B
-are driven by a few hundred nA, so the few femtofarads of track at each of
-them account for most of the difference (see the failure note
-"Discriminator slowed by its own wiring").
+The row is not met. Z is driven by the difference of two currents of about
+0.3 uA, so each femtofarad there costs about 4 ns, and the 3.5 fF of wiring
+at Z accounts for half of the loss. A and B, the followers' wells on FP and
+FN, and D3 and D4 account for most of the rest (see the failure note
+"Discriminator slowed by its own wiring"). The block is also taller than
+the old outline, because the followers alone take 27 um of height (see the
+failure note "Discriminator taller than its outline").
 
 Channel assembly
 ----------------
@@ -385,9 +383,9 @@ they were written and places them as subcells, from the bottom: the
 discriminator, the trim DAC, the bias block and the preamplifier, 2 um
 apart. ``make layout`` builds the assembly after the blocks. The
 discriminator sits at the bottom, so that OUT leaves the channel about
-250 um from IN, and the trim DAC and the bias block sit 1.35 um in from the
-left edge to leave a corridor for IB_DAC. The assembly fills the 50 um pitch
-exactly, because the discriminator is 50 um wide.
+290 um from IN, and the trim DAC and the bias block sit 1.35 um in from the
+left edge to leave a corridor for IB_DAC. The assembly stays within the
+50 um pitch.
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +395,9 @@ exactly, because the discriminator is 50 um wide.
      - Height (um)
      - Area (um2)
    * - ``sintrim_channel``
-     - 50.00
-     - 314.45
-     - 15722
+     - 49.90
+     - 352.97
+     - 17613
 
 The wires between the blocks are drawn by the script. Each net that reaches
 the preamplifier rises on the metal4 track of its own spine, which is empty
