@@ -50,3 +50,59 @@ The first stage's pole, its load resistance times the capacitance at A
 and B, sets most of the delay on a tail that falls at about 0.35 mV/ns. No
 trial brings ss_cold to 50 ns without more offset or more power, so the
 design is left as it is and the budget stays listed in ``signoff/pending``.
+
+Follower discriminator
+----------------------
+
+With the bootstrapped followers, the NMOS first stage and the low-threshold
+mirrors, the drawn block passes DRC and LVS, but its row gives 98.8, 97.1
+and 102.9 ns at tt, ss_cold and ff_hot against 75 ns
+(``signoff run signoff/sintrim_disc.toml`` on commit 56e5348). The schematic
+gives 66.0, 63.6 and 69.7 ns (the same row on a copy of the configuration
+without the layout).
+
+Trials on the extracted tt netlist of that run, each with the extracted
+capacitance of some nets removed by hand, disc bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance removed
+     - Extracted on those nets (fF)
+     - Delay (ns)
+   * - none
+     -
+     - 98.8
+   * - Z
+     - 3.5
+     - 85.0
+   * - A and B
+     - 11.1 and 10.0
+     - 90.9
+   * - FP and FN
+     - 83.1 and 84.0
+     - 93.3
+   * - D3 and D4
+     - 6.4 and 6.0
+     - 95.1
+   * - E
+     - 7.4
+     - 97.0
+   * - all of these, TAIL and TAIL2
+     -
+     - 72.6
+
+Cause. Z is driven by the difference of two currents of about 0.3 uA, so it
+costs about 4 ns a femtofarad, and its few micrometres of track and stubs
+beside the supply rings already give 3.5 fF. A and B run about 47 and 36 um
+from the load array's west end to the second stage's gates and up to the
+first stage's bars, most of it beside VSSA. FP and FN carry the followers'
+wells, about 80 fF each, which the schematic leaves out. The remaining
+6.6 ns between 72.6 ns and the schematic's 66.0 ns is the drawn devices'
+junctions against the schematic's estimates.
+
+Taking TAIL2 off Z's track and draining XMNZ on the stripe next to XMP4M
+took 1.4 ns off at tt (100.2 to 98.8 ns). Meeting 75 ns would need Z, A and
+B almost free of wiring, which this floorplan cannot give. The follower
+discriminator was withdrawn for this and other reasons (note "Follower front
+end"), and the drawn discriminator above is the one in the channel.
