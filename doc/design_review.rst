@@ -284,3 +284,108 @@ row are in the README's results table, from the sign-off run named there.
        "Recovery after an overload").
      - The ``overload`` bench and its printed row at every corner, and the
        datasheet's section "Overload recovery".
+   * - R27
+     - The main figure has no margin. On the CI seeds dispersion after trim
+       is 51.5, 54.2 and 48.0 e-, and a second draw gave 60.4 e- at ss_cold.
+       A 150 e- step alone gives 43 e-, and the step is forced by a spread
+       of 466 to 531 e- before trim.
+     - serious
+     - Not fixed. The follower front end that was to cut the spread and
+       raise the pulsed gain was withdrawn (note "Follower front end"). The
+       step stays 150 e-, and the trim bench prints the parts of the
+       dispersion (quantisation, pulsed-minus-DC, gain).
+     - ``dispersion_trimmed`` at every corner, the own stretch rows
+       ``dispersion_part_*`` and ``scripts/dispersion_parts.tcl``, and a
+       second draw of 30 samples at ss_cold. The 47 e- budget and the
+       spread are listed in ``signoff/pending``.
+   * - R28
+     - PRE peaks about 200 ns after a hit, because the discriminator's pair
+       loads PRE with about 300 fF. It costs gain, walk, trailing delay and
+       Ikrum.
+     - serious
+     - The bootstrapped follower stage was designed and drawn, and withdrawn
+       (note "Follower front end"). The NMOS cascode on the input device
+       (R37) raised the loop gain, which moved walk and ToT on the
+       schematic.
+     - The benches print ``pre_peak_ns``, ``walk_ns`` and
+       ``trailing_delay_ns`` at every corner. The peaking time, walk and
+       trailing delay are listed in ``signoff/pending``.
+   * - R29
+     - A VDDA step of about 17 mV fires a 1000 e- setting: IN had about
+       8 fF to VDDA and to nodes that follow it.
+     - serious
+     - The input device's drain is cascoded by an NMOS whose gate is on the
+       VSSA-filtered CASG, the leakage mirror's drain reaches IN through a
+       PMOS cascode with its gate on VSSA and its body on its source, and
+       IN is routed away from VDDA-following nets with a VSSA shield.
+     - The supply bench prints ``in_charge_e_per_mv`` (PRE's largest
+       excursion over the pulsed gain, per mV of step, both directions),
+       held by the own row ``supply_in_charge`` at most 10 at every corner.
+       The preamplifier's layout guide lists IN's largest extracted
+       couplings.
+   * - R30
+     - The trim controller decides each bit on one injection, and ENC is
+       larger than one step.
+     - serious
+     - Belongs to the work on the trim controller under noise and each
+       bench's figures computed in its deck, not built here.
+     - Listed in ``signoff/pending``.
+   * - R31
+     - The channel is 50 x 314 um, 6.3 pixels.
+     - serious for the product
+     - Belongs to a later shrink, after the specification stands. The
+       channel's height is unchanged by this work.
+     - The assembly's size, printed by its configuration.
+   * - R32
+     - The layout guide's block table leaves out the discriminator.
+     - minor
+     - The table lists all four blocks, from the run that it names.
+     - ``doc/layout.rst``, read at the next review.
+   * - R33
+     - Figures that ngspice computes in the deck are computed again in Tcl.
+     - minor
+     - Belongs to the work on the trim controller under noise and each
+       bench's figures computed in its deck. The figures added here
+       (``pre_peak_ns``, ``in_charge_*``, ``onoise_total_uv``) are computed
+       in the decks.
+     - Listed in ``signoff/pending``.
+   * - R34
+     - PRE within 80 ns needs 4.5 uA in the input device, or a smaller
+       discriminator pair that raises the spread.
+     - serious
+     - The pair was not made smaller. The bootstrapped stage was built with
+       its offset counted, and gave as much offset as the pair and a slower
+       comparator (note "Follower front end"), so the rise is recorded as
+       missed and the binding rows are kept.
+     - ``walk``, ``trailing_delay_ns``, ``pre_peak_ns``,
+       ``dispersion_untrimmed`` and ``enc`` at every corner.
+   * - R35
+     - A faster rise does not lower ENC by itself.
+     - serious
+     - The claim is struck. The noise bench prints the five largest
+       contributors by device from ngspice's per-device totals of the same
+       run.
+     - ``enc`` at every corner and ``noise_share_1_pct`` to
+       ``noise_share_5_pct``.
+   * - R36
+     - At 400 e- and ±2.6 sigma the step is 139 e-, and a design exactly on
+       47 e- misses 49.5 e- on 30 samples about 40 % of the time.
+     - serious
+     - The 47 e- budget is judged as the sum of the measured parts, and each
+       30-sample figure is held at 49.5 e-. Not met, see R27.
+     - ``scripts/dispersion_parts.tcl`` on a sign-off run, the second draw,
+       and ``signoff/pending``.
+   * - R37
+     - The input device's overlap to FOLD, which follows VDDA, is about
+       4.9 fF, about 31 e- per mV.
+     - serious
+     - XMNC, an NMOS cascode with its gate on CASG, holds the input device's
+       drain at a level referred to VSSA.
+     - ``supply_in_charge`` at every corner.
+   * - R38
+     - Judging sar_code at N above 1 judges another controller, and one
+       trrandom source makes the Krummenacher noise flat.
+     - serious
+     - Belongs to the work on the trim controller under noise, not built
+       here.
+     - Listed in ``signoff/pending``.

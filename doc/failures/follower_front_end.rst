@@ -49,7 +49,7 @@ INN at 0.5 V):
    * - first follower cut, mirrors L 4 um (commit e6285b8)
      - 2.66
      - 88.6
-   * - follower sources in strong inversion, long mirrors
+   * - long second stage and mirrors, sources in strong inversion
      - 1.58
      - 176
    * - short second stage and mirrors, final currents (commit 11a7269)
