@@ -63,6 +63,33 @@ and KD down while VDDA ramps, until the fold source and the leakage mirror
 both conduct (notes "Supply step through the gate filters" and "Start-up held
 back by the input node").
 
+Supply and the input node
+-------------------------
+
+No net that follows VDDA by design may couple onto IN. The input device's
+drain (ND) reaches FOLD through XMNC, a low-threshold NMOS cascode whose gate
+is CASG, the output sink's gate filtered to VSSA, so ND sits 0.13 to 0.14 V
+above VSSA and no longer follows FOLD (operating point at the three corners,
+schematic). The leakage mirror's drain reaches IN through XMPC, a small PMOS
+with its gate on VSSA and its body on its own source, so neither its drain
+junction nor its gate on IN follows VDDA. The supply bench prints the
+threshold charge per mV of a VDDA step, PRE's largest excursion over the
+pulsed gain, and a row of the project's own holds it at 10 e- per mV. Note
+that this also counts the discriminator pair's coupling onto PRE directly,
+not only charge on IN.
+
+Front end for a faster rise
+---------------------------
+
+A stage with a bootstrapped input between PRE and the discriminator's pair
+was estimated, designed and drawn, and withdrawn. The estimate before drawing
+was 15 fF on PRE instead of about 300 fF, 0.4 uA for two followers, an
+offset of 0.7 mV per follower, and about 30 e- of the followers' own noise at
+the discriminator's input. The built block gave as much offset as the drawn
+pair, a slower comparator at small overdrive, and a block 96 um high. The note
+"Follower front end" gives the figures, and the rise, walk and trailing delay
+stay listed in ``signoff/pending``.
+
 Trim DAC
 --------
 
