@@ -288,12 +288,12 @@ set rows {
     }}
     {1 {
         {mos xmpd_a pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
-        {mos xmpl_a pfet_01v8 VDDA IN KD VDDA {w 3 l 16 nf 1}}
+        {mos xmpl_a pfet_01v8 VDDA LC KD VDDA {w 3 l 16 nf 1}}
         {mos xsu1 pfet_01v8 VDDA SUA FOLDG VDDA {w 0.42 l 1 nf 1}}
         {mos xsu2 pfet_01v8 SUA SUY KD VDDA {w 0.42 l 1 nf 1}}
     }}
     {-1 {
-        {mos xmpl_b pfet_01v8 VDDA IN KD VDDA {w 3 l 16 nf 1}}
+        {mos xmpl_b pfet_01v8 VDDA LC KD VDDA {w 3 l 16 nf 1}}
         {mos xmpd_b pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
         {mos xsup pfet_01v8 VDDA SUZ SUY VDDA {w 0.42 l 1 nf 1}}
         {mos xsuk nfet_01v8 VSSA KD SUZ VSSA {w 0.42 l 1 nf 1}}
@@ -301,7 +301,7 @@ set rows {
     {1 {
         {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 7}}
         {mos xm2d pfet_01v8 VDDA IB_IN IB_IN VDDA {w 1 l 8 nf 1}}
-        {mos xm1 nfet_01v8 VSSA FOLD AMPIN VSSA {w 5 l 0.3 nf 4}}
+        {mos xm1 nfet_01v8 ND VSSA AMPIN VSSA {w 5 l 0.3 nf 4}}
         {mos xm3 pfet_01v8 OUT FOLD VCASP VDDA {w 4 l 0.15 nf 1}}
     }}
     {-1 {
@@ -312,6 +312,7 @@ set rows {
         {mos xmkb_r nfet_01v8 KS KD OUT VSSA {w 4 l 1 nf 2}}
         {mos xmka_r nfet_01v8 KS IN VBL VSSA {w 4 l 1 nf 2}}
         {mos xkdum_r nfet_01v8 VSSA VSSA VSSA VSSA {w 4 l 1 nf 2}}
+        {mos xmnc nfet_01v8_lvt ND FOLD CASG VSSA {w 2.5 l 0.5 nf 4}}
     }}
     {1 {
         {mos xol pfet_01v8 VDDA OVY IB_KRUM VDDA {w 1 l 8 nf 1}}
@@ -323,6 +324,7 @@ set rows {
     {-1 {
         {mim xcf IN OUT {w 3 l 3}}
         {mim xci IN INJ {w 2.1 l 2.1}}
+        {mos xmpc pfet_01v8 LC IN VSSA LC {w 0.42 l 1 nf 1}}
         {mim xcl OUT VSSA {w 2 l 2}}
         {mim xsuc SUY VSSA {w 4 l 4}}
         {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 8 l 8 nf 1}}
@@ -335,12 +337,21 @@ set x_left 0.8
 set x_shift 0.65
 set track_pitch 0.66
 
-# IN takes an outer track with an empty one beside it and OUT the far one,
-# and IN's spine sits among its own devices, because coupling from IN to OUT
-# adds to Cf and lowers the gain
-set quiet {IN}
+# IN and AMPIN take an outer track beside a VSSA shield track and OUT
+# the far one, because coupling from IN to OUT adds to Cf and lowers the
+# gain, and any coupling to VDDA or a net that follows it puts a supply step
+# onto IN
+set quiet {IN AMPIN}
 set loud {OUT}
 set spine_pitch 0.8
+
+# Spines kept off the right-hand group
+# IN's spine sits among its own devices and the channel assembly lands on it
+# at this x. LC and CASG run up the left edge. CASG keeps its empty slot in
+# the group, because the channel assembly's AMPIN landing lies next to it
+# beside channel 5.
+set own_spines {IN 19.135 LC 1.2 CASG 2.0}
+set held_slots {CASG}
 
 # Nets that a floorplan entry brings to its channel
 proc entry_nets {entry} {
@@ -408,7 +419,7 @@ foreach item $sequence {
     if {$kind eq "channel"} {
         set count 0
         foreach net [dict get $channel_nets $index] {
-            if {[routed $net]} { incr count [expr {$net in $quiet ? 3 : 1}] }
+            if {[routed $net]} { incr count [expr {$net in $quiet ? 2 : 1}] }
         }
         set height [expr {max($count, 1) * $track_pitch + 0.5}]
         dict set channel_y $index [list $y [expr {$y + $height}]]
@@ -465,11 +476,9 @@ dict for {net n} $terminals {
 set spine_x [dict create]
 set k 0
 foreach net [lsort $spined] {
-    if {$net in $quiet} {
-        set xs {}
-        foreach s $stubs { if {[lindex $s 1] eq $net} { lappend xs [lindex $s 2] } }
-        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        dict set spine_x $net [expr {round($mean * 200) / 200.0}]
+    if {[dict exists $own_spines $net]} {
+        dict set spine_x $net [dict get $own_spines $net]
+        if {$net in $held_slots} { incr k }
         continue
     }
     dict set spine_x $net [expr {$x_right - 0.4 - $spine_pitch * $k}]
@@ -479,6 +488,7 @@ foreach net [lsort $spined] {
 # Route each channel
 puts "routing [llength $stubs] stubs"
 set spine_y [dict create]
+set shield_tracks {}
 set conflicts 0
 for {set c 0} {$c < $channel_count} {incr c} {
     lassign [dict get $channel_y $c] y_low y_high
@@ -521,15 +531,21 @@ for {set c 0} {$c < $channel_count} {incr c} {
         if {$up} { lappend order $net } else { set order [linsert $order 0 $net] }
     }
     set track [dict create]
+    set guards [dict create]
     set k 0
-    set spare 0
     foreach net $order {
-        if {$net in $quiet && $k > 0} { incr k }
-        if {$spare} { incr k; set spare 0 }
-        if {$net in $quiet} { set spare 1 }
+        set guard [expr {$net in $quiet}]
+        if {$guard && $k > 0} {
+            dict lappend guards $net [expr {$y_low + 0.4 + $track_pitch * $k}]
+            incr k
+        }
         dict set track $net [expr {$y_low + 0.4 + $track_pitch * $k}]
         if {[info exists ::env(PREAMP_DEBUG)]} { puts "  channel $c track $net at [dict get $track $net]" }
         incr k
+        if {$guard && $k == 1} {
+            dict lappend guards $net [expr {$y_low + 0.4 + $track_pitch * $k}]
+            incr k
+        }
     }
 
     set spans [dict create]
@@ -559,6 +575,18 @@ for {set c 0} {$c < $channel_count} {incr c} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 0.9)}]
         rect metal3 $x1 [expr {$yt - 0.165}] $x2 [expr {$yt + 0.165}]
+
+        # shield track on the inner side, run on to the VSSA spine
+        if {![dict exists $guards $net]} { continue }
+        set x_vss [dict get $spine_x VSSA]
+        foreach yg [dict get $guards $net] {
+            set g1 [expr {min($x1, [dict get $spine_x $net] - 0.85, $x_vss - 0.21) - 0.3}]
+            set g2 [expr {max($x2, $x_vss + 0.21)}]
+            rect metal3 $g1 [expr {$yg - 0.165}] $g2 [expr {$yg + 0.165}]
+            via3 $x_vss $yg
+            dict lappend spine_y VSSA $yg
+            lappend shield_tracks [list $net $yg]
+        }
     }
 }
 puts "stub conflicts: $conflicts"
@@ -571,6 +599,44 @@ dict for {net ys} $spine_y {
         pin $net metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] [expr {max($y2, $y1 + 1.0)}]
     } else {
         rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+    }
+}
+
+# Shield IN's spine
+# Metal4 VSSA lines run beside the spine, and metal3 VSSA lies under it
+# between channels. The side lines break where the channel assembly's metal4
+# landing for the AMPIN link sits on the spine.
+set x_in [dict get $spine_x IN]
+set guard_ys [lsort -real [lmap g $shield_tracks { expr {[lindex $g 0] eq "IN" ? [lindex $g 1] : [continue]} }]]
+set y_link [expr {[tcl::mathfunc::min {*}[dict get $spine_y AMPIN]] + 0.335}]
+set breaks [list [list [expr {[lindex $guard_ys 0] - 0.165}] [expr {$y_link - 0.95}]] \
+    [list [expr {$y_link + 0.95}] [expr {[lindex $guard_ys end] + 0.165}]]]
+foreach side {-1 1} {
+    set xs [expr {$x_in + $side * 0.65}]
+    foreach piece $breaks {
+        lassign $piece y1 y2
+        if {$y2 - $y1 < 0.5} { continue }
+        rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+    }
+    foreach yg $guard_ys {
+        if {abs($yg - $y_link) > 1.2} { via3 $xs $yg }
+    }
+}
+
+# metal3 under the spine in the rows between IN's channels
+set in_channels {}
+for {set c 0} {$c < $channel_count} {incr c} {
+    if {"IN" in [dict get $channel_nets $c]} { lappend in_channels $c }
+}
+foreach lower [lrange $in_channels 0 end-1] upper [lrange $in_channels 1 end] {
+    set y1 [expr {[lindex [dict get $channel_y $lower] 1] + 0.25}]
+    set y2 [expr {[lindex [dict get $channel_y $upper] 0] - 0.1}]
+    rect metal3 [expr {$x_in - 0.85}] $y1 [expr {$x_in + 0.85}] $y2
+    foreach side {-1 1} {
+        set xs [expr {$x_in + $side * 0.65}]
+        for {set yv [expr {$y1 + 0.5}]} {$yv < $y2 - 0.4} {set yv [expr {$yv + 2.0}]} {
+            if {abs($yv - $y_link) > 1.2} { via3 $xs $yv }
+        }
     }
 }
 
