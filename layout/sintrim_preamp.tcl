@@ -576,6 +576,12 @@ for {set c 0} {$c < $channel_count} {incr c} {
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 0.9)}]
         rect metal3 $x1 [expr {$yt - 0.165}] $x2 [expr {$yt + 0.165}]
 
+        # name inner nets, so that the extraction keeps the schematic's names
+        if {$net ni $ports} {
+            box values $x1 [expr {$yt - 0.165}] [expr {$x1 + 0.4}] [expr {$yt + 0.165}]
+            label $net FreeSans 0.2 0 0 0 c metal3
+        }
+
         # shield track on the inner side, run on to the VSSA spine
         if {![dict exists $guards $net]} { continue }
         set x_vss [dict get $spine_x VSSA]
@@ -591,11 +597,18 @@ for {set c 0} {$c < $channel_count} {incr c} {
 }
 puts "stub conflicts: $conflicts"
 
+# AMPIN's pin is level with IN's lowest track
+# The channel assembly joins AMPIN to IN on metal5 at the height of AMPIN's
+# pin, and lands on IN's spine there, so AMPIN's spine climbs to meet it.
+set y_link [tcl::mathfunc::min {*}[dict get $spine_y IN]]
 dict for {net ys} $spine_y {
     set xs [dict get $spine_x $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
-    if {$net in $ports} {
+    if {$net eq "AMPIN"} {
+        rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] [expr {$y_link + 0.5}]
+        pin $net metal4 [expr {$xs - 0.15}] [expr {$y_link - 0.5}] [expr {$xs + 0.15}] [expr {$y_link + 0.5}]
+    } elseif {$net in $ports} {
         pin $net metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] [expr {max($y2, $y1 + 1.0)}]
     } else {
         rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
@@ -608,7 +621,6 @@ dict for {net ys} $spine_y {
 # landing for the AMPIN link sits on the spine.
 set x_in [dict get $spine_x IN]
 set guard_ys [lsort -real [lmap g $shield_tracks { expr {[lindex $g 0] eq "IN" ? [lindex $g 1] : [continue]} }]]
-set y_link [expr {[tcl::mathfunc::min {*}[dict get $spine_y AMPIN]] + 0.335}]
 set breaks [list [list [expr {[lindex $guard_ys 0] - 0.165}] [expr {$y_link - 0.95}]] \
     [list [expr {$y_link + 0.95}] [expr {[lindex $guard_ys end] + 0.165}]]]
 foreach side {-1 1} {
