@@ -337,11 +337,14 @@ set x_left 0.8
 set x_shift 0.65
 set track_pitch 0.66
 
-# IN and AMPIN take an outer track beside a VSSA shield track and OUT
-# the far one, because coupling from IN to OUT adds to Cf and lowers the
-# gain, and any coupling to VDDA or a net that follows it puts a supply step
-# onto IN
-set quiet {IN AMPIN}
+# IN and LC take an outer track beside a VSSA shield track and OUT the far
+# one, because coupling from IN to OUT adds to Cf and lowers the gain, and
+# any coupling to VDDA or a net that follows it puts a supply step onto IN.
+# LC counts as IN here, since XMPC passes every charge on LC through to IN.
+# The first quiet net of a channel that holds VSSA takes VSSA's own track as
+# its shield. AMPIN, at the bottom of its channel, is shielded on both sides.
+set quiet {IN LC AMPIN}
+set double {AMPIN}
 set loud {OUT}
 set spine_pitch 0.8
 
@@ -350,8 +353,18 @@ set spine_pitch 0.8
 # at this x. LC and CASG run up the left edge. CASG keeps its empty slot in
 # the group, because the channel assembly's AMPIN landing lies next to it
 # beside channel 5.
-set own_spines {IN 19.135 LC 1.2 CASG 2.0}
+set own_spines {IN 19.135 LC 1.2 CASG 2.6}
 set held_slots {CASG}
+
+# Quiet net that takes VSSA's own track beside it, if any
+proc sharer {nets} {
+    global quiet
+    if {"VSSA" ni $nets || ![routed VSSA]} { return "" }
+    foreach net $quiet {
+        if {$net in $nets && [routed $net]} { return $net }
+    }
+    return ""
+}
 
 # Nets that a floorplan entry brings to its channel
 proc entry_nets {entry} {
@@ -418,8 +431,11 @@ foreach item $sequence {
     lassign $item kind index
     if {$kind eq "channel"} {
         set count 0
-        foreach net [dict get $channel_nets $index] {
-            if {[routed $net]} { incr count [expr {$net in $quiet ? 2 : 1}] }
+        set nets [dict get $channel_nets $index]
+        foreach net $nets {
+            if {![routed $net]} { continue }
+            incr count
+            if {$net in $quiet && $net ne [sharer $nets]} { incr count [expr {$net in $double ? 2 : 1}] }
         }
         set height [expr {max($count, 1) * $track_pitch + 0.5}]
         dict set channel_y $index [list $y [expr {$y + $height}]]
@@ -530,22 +546,35 @@ for {set c 0} {$c < $channel_count} {incr c} {
         }
         if {$up} { lappend order $net } else { set order [linsert $order 0 $net] }
     }
+
+    # move VSSA beside its quiet net, on the inner side
+    set shared [sharer [dict keys $score]]
+    if {$shared ne ""} {
+        set order [lsearch -all -inline -not -exact $order VSSA]
+        set at [lsearch -exact $order $shared]
+        set order [linsert $order [expr {$at == 0 ? 1 : $at}] VSSA]
+    }
+
     set track [dict create]
     set guards [dict create]
     set k 0
     foreach net $order {
-        set guard [expr {$net in $quiet}]
-        if {$guard && $k > 0} {
+        set guard [expr {$net in $quiet && $net ne $shared}]
+        set first [expr {$k == 0}]
+        if {$guard && (!$first || $net in $double)} {
             dict lappend guards $net [expr {$y_low + 0.4 + $track_pitch * $k}]
             incr k
         }
         dict set track $net [expr {$y_low + 0.4 + $track_pitch * $k}]
         if {[info exists ::env(PREAMP_DEBUG)]} { puts "  channel $c track $net at [dict get $track $net]" }
         incr k
-        if {$guard && $k == 1} {
+        if {$guard && ($first || $net in $double)} {
             dict lappend guards $net [expr {$y_low + 0.4 + $track_pitch * $k}]
             incr k
         }
+    }
+    if {$shared ne ""} {
+        dict lappend guards $shared [dict get $track VSSA]
     }
 
     set spans [dict create]
@@ -582,11 +611,12 @@ for {set c 0} {$c < $channel_count} {incr c} {
             label $net FreeSans 0.2 0 0 0 c metal3
         }
 
-        # shield track on the inner side, run on to the VSSA spine
+        # shield tracks, run on to the VSSA spine
         if {![dict exists $guards $net]} { continue }
         set x_vss [dict get $spine_x VSSA]
         foreach yg [dict get $guards $net] {
-            set g1 [expr {min($x1, [dict get $spine_x $net] - 0.85, $x_vss - 0.21) - 0.3}]
+            set g1 [expr {min($x1, $x_vss - 0.21) - 0.3}]
+            if {$net eq "IN"} { set g1 [expr {min($g1, [dict get $spine_x IN] - 1.15)}] }
             set g2 [expr {max($x2, $x_vss + 0.21)}]
             rect metal3 $g1 [expr {$yg - 0.165}] $g2 [expr {$yg + 0.165}]
             via3 $x_vss $yg
@@ -615,39 +645,49 @@ dict for {net ys} $spine_y {
     }
 }
 
-# Shield IN's spine
-# Metal4 VSSA lines run beside the spine, and metal3 VSSA lies under it
-# between channels. The side lines break where the channel assembly's metal4
-# landing for the AMPIN link sits on the spine.
-set x_in [dict get $spine_x IN]
-set guard_ys [lsort -real [lmap g $shield_tracks { expr {[lindex $g 0] eq "IN" ? [lindex $g 1] : [continue]} }]]
-set breaks [list [list [expr {[lindex $guard_ys 0] - 0.165}] [expr {$y_link - 0.95}]] \
-    [list [expr {$y_link + 0.95}] [expr {[lindex $guard_ys end] + 0.165}]]]
-foreach side {-1 1} {
-    set xs [expr {$x_in + $side * 0.65}]
-    foreach piece $breaks {
-        lassign $piece y1 y2
-        if {$y2 - $y1 < 0.5} { continue }
-        rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+# Shield the spines of IN and LC
+# Metal4 VSSA lines run beside a spine, and metal3 VSSA lies under it where
+# it crosses a row. LC has a line on its right only, since it runs at the
+# edge. IN's lines break where the channel assembly's metal4 landing for the
+# AMPIN link sits on its spine.
+foreach {net sides} {IN {-1 1} LC {1}} {
+    set x_spine [dict get $spine_x $net]
+    set guard_ys [lsort -real [lmap g $shield_tracks { expr {[lindex $g 0] eq $net ? [lindex $g 1] : [continue]} }]]
+    set y_low [expr {[lindex $guard_ys 0] - 0.165}]
+    set y_high [expr {[lindex $guard_ys end] + 0.165}]
+    set pieces [list [list $y_low $y_high]]
+    if {$net eq "IN"} {
+        set pieces [list [list $y_low [expr {$y_link - 0.95}]] [list [expr {$y_link + 0.95}] $y_high]]
     }
-    foreach yg $guard_ys {
-        if {abs($yg - $y_link) > 1.2} { via3 $xs $yg }
+    set vias {}
+    foreach side $sides {
+        set xs [expr {$x_spine + $side * 0.65}]
+        foreach piece $pieces {
+            lassign $piece y1 y2
+            if {$y2 - $y1 < 0.5} { continue }
+            rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+        }
+        foreach yg $guard_ys {
+            if {$net ne "IN" || abs($yg - $y_link) > 1.2} { via3 $xs $yg }
+        }
     }
-}
 
-# metal3 under the spine in the rows between IN's channels
-set in_channels {}
-for {set c 0} {$c < $channel_count} {incr c} {
-    if {"IN" in [dict get $channel_nets $c]} { lappend in_channels $c }
-}
-foreach lower [lrange $in_channels 0 end-1] upper [lrange $in_channels 1 end] {
-    set y1 [expr {[lindex [dict get $channel_y $lower] 1] + 0.25}]
-    set y2 [expr {[lindex [dict get $channel_y $upper] 0] - 0.1}]
-    rect metal3 [expr {$x_in - 0.85}] $y1 [expr {$x_in + 0.85}] $y2
-    foreach side {-1 1} {
-        set xs [expr {$x_in + $side * 0.65}]
-        for {set yv [expr {$y1 + 0.5}]} {$yv < $y2 - 0.4} {set yv [expr {$yv + 2.0}]} {
-            if {abs($yv - $y_link) > 1.2} { via3 $xs $yv }
+    # metal3 under the spine in the rows between its lowest and highest channel
+    set x1 [expr {$x_spine - ([llength $sides] > 1 ? 0.85 : 0.3)}]
+    set x2 [expr {$x_spine + 0.85}]
+    set span {}
+    for {set c 0} {$c < $channel_count} {incr c} {
+        if {$net in [dict get $channel_nets $c]} { lappend span $c }
+    }
+    for {set c [lindex $span 0]} {$c < [lindex $span end]} {incr c} {
+        set y1 [expr {[lindex [dict get $channel_y $c] 1] + 0.25}]
+        set y2 [expr {[lindex [dict get $channel_y [expr {$c + 1}]] 0] - 0.1}]
+        rect metal3 $x1 $y1 $x2 $y2
+        foreach side $sides {
+            set xs [expr {$x_spine + $side * 0.65}]
+            for {set yv [expr {$y1 + 0.5}]} {$yv < $y2 - 0.4} {set yv [expr {$yv + 2.0}]} {
+                if {$net ne "IN" || abs($yv - $y_link) > 1.2} { via3 $xs $yv }
+            }
         }
     }
 }
