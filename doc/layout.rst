@@ -67,12 +67,13 @@ Blocks
    * - ``sintrim_preamp``
      - 49.37
      - 159.72
-     - 54
+     - 51
      - ``signoff/sintrim_preamp.toml``
 
 All three fit within the 50 um channel pitch. The sizes are those of the GDS
 bounding box. The device counts are netgen's, after it merges parallel
-fingers and series units, in the sign-off run of commit a462d59.
+fingers and series units, in the sign-off run of commit a462d59, and the
+preamplifier's in that of commit 7134325.
 
 Trim DAC
 --------
@@ -199,7 +200,9 @@ one metal3 track a net. Nets that reach more than one channel, and every
 port, are joined by a metal4 spine at the right of the block. The script
 finds each generated device's contacts by saving the generated cell and
 reading its rectangles, so that it holds no offsets of the PDK's generator.
-It reports any two nets whose metal2 stubs would meet in a channel.
+It reports any two nets whose metal2 stubs would meet in a channel, and it
+labels every inner net's track, so that the extracted netlist keeps the
+schematic's names.
 
 .. list-table::
    :header-rows: 1
@@ -225,25 +228,115 @@ It reports any two nets whose metal2 stubs would meet in a channel.
    * - 10, 11
      - up, down
      - XM2 (three fingers, six copies), XM2D, XM1, XM3 / XSUF, dummy,
-       XMKA, XMKB, XMKB, XMKA, dummy
+       XMKA, XMKB, XMKB, XMKA, dummy, XMNC
    * - 12, 13
      - up, down
-     - XOL, XOS1, XOS2, XOD, XOX / XCF, XCI, XCL, XSUC, XCCP
+     - XOL, XOS1, XOS2, XOD, XOX / XCF, XCI, XMPC, XCL, XSUC, XCCP
 
 The Krummenacher pair is drawn as four units of two fingers (W 4 um) in the
 order A B B A between two dummies with every terminal on VSSA. The leakage
-mirror is four units of W 3 um, cross-coupled over two rows. XCFG and XCK
-each sit in their own n-well, whose tap ring is their source and drain net.
-FOLD runs on one track of the channel between rows 10 and 11, where XM1,
-XM2 and XM3 all land. IN takes the outer track of each channel on the side
-that its stubs come from, with an empty track beside it, OUT takes the
-track furthest from it on the side of OUT's own stubs, and IN's metal4
-spine sits among IN's devices instead of at the right. IN then has 20 fF of
-wiring and 2.1 fF of coupling to OUT. About 1.5 fF of that coupling lies
-in the MIM row itself, where Cf's two plates and their stubs sit. MIM plates land on metal2 stubs 1.75 um below the
-capacitor, which keeps the 1.34 um of metal3 clearance that a MIM needs.
-LVS merges the parallel fingers and units, and the series poly bodies, to
-the schematic's 44 devices.
+mirror is four units of W 3 um, cross-coupled over two rows, and its drain
+LC rises on a metal4 spine at the left edge to the mirror's cascode XMPC in
+the MIM row. XMPC sits in its own n-well, whose tap ring is LC, between two
+MIM capacitors and away from every VDDA well. XCFG and XCK also sit in
+their own n-wells, whose tap ring is their source and drain net. The input
+device's cascode XMNC is drawn as four fingers of W 2.5 um (the schematic's
+W 10 um in two fingers), so that it fits the height of row 11. Its drain
+FOLD and source ND land on the channel between rows 10 and 11, where XM1,
+XM2 and XM3 also land, and its gate CASG comes up the left edge on a metal4
+spine of its own.
+
+A VDDA step reaches IN through every capacitance from IN, AMPIN or LC to
+VDDA or to a net that follows it (KD, FOLDG, FOLD, VCASP, IB_IN, IB_KRUM and
+the VDDA wells), because XMPC passes any charge on LC through to IN. These
+three nets are therefore routed as quiet nets:
+
+* IN and AMPIN stay out of every channel below row 10, so that no track of
+  theirs runs beside the leakage mirror, the fold source's gate filter or
+  the VDDA wells.
+* Each quiet net takes the outer track of its channel on the side that its
+  stubs come from. The first quiet net of a channel that also holds VSSA
+  has VSSA's own track beside it, run out over its whole length, and any
+  other quiet net gets a VSSA shield track on its inner side. AMPIN, at the
+  bottom of its channel, has a shield track on both sides. OUT takes the
+  track furthest from IN on the side of OUT's own stubs.
+* IN's metal4 spine sits among IN's devices at x 19.135 um, with a metal4
+  VSSA line 0.35 um to each side of it and a metal3 VSSA plate under it
+  wherever it crosses a row. The side lines break where the channel
+  assembly lands its AMPIN link on IN's spine. LC's spine has the same
+  plate and a VSSA line on its right.
+* AMPIN's spine at the right edge climbs to the height of IN's lowest
+  track, where its pin is, so that the channel assembly's metal5 link meets
+  IN's spine without IN crossing a channel.
+
+The largest couplings of IN and AMPIN in the extracted preamplifier are
+printed by ``scripts/in_couplings.tcl`` from a run's netlist, here that of
+``signoff sim signoff/sintrim.toml supply --corner tt`` on commit 7134325:
+
+.. code-block:: sh
+
+   tclsh scripts/in_couplings.tcl build/signoff/sintrim.sim.supply/spec/supply/tt/cells.spice
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Coupled net
+     - fF
+   * - IN
+     - VSSA
+     - 13.00
+   * - IN
+     - OUT
+     - 1.72
+   * - IN
+     - KS
+     - 1.59
+   * - IN
+     - VBL
+     - 1.24
+   * - IN
+     - INJ
+     - 0.81
+   * - IN
+     - LC
+     - 0.46
+   * - IN
+     - KD
+     - 0.11
+   * - IN
+     - VDDA
+     - 0.05
+   * - AMPIN
+     - VSSA
+     - 3.63
+   * - AMPIN
+     - ND
+     - 1.17
+   * - AMPIN
+     - VDDA
+     - 0.46
+   * - AMPIN
+     - FOLDG
+     - 0.27
+   * - AMPIN
+     - IB_KRUM
+     - 0.24
+   * - AMPIN
+     - IB_IN
+     - 0.11
+   * - AMPIN
+     - VCASP
+     - 0.10
+
+IN and AMPIN together keep about 1.5 fF to nets that follow VDDA, against
+about 8 fF before the cascodes were drawn. LC still has 2.3 fF to KD and
+1.6 fF to VDDA, most of it where the mirror units' KD and VDDA stubs pass
+under LC's track and inside the units themselves. About 1.5 fF of IN's
+coupling to OUT lies in the MIM row itself, where Cf's two plates and their
+stubs sit. MIM plates land on metal2 stubs 1.75 um below the capacitor,
+which keeps the 1.34 um of metal3 clearance that a MIM needs. LVS merges
+the parallel fingers and units, and the series poly bodies, to 51 devices.
 
 Two rows facing each other are offset by 0.65 um, so that their strips
 never share a metal2 column, and rows back to back are 1.4 um apart for the
