@@ -350,9 +350,9 @@ set spine_pitch 0.8
 
 # Spines kept off the right-hand group
 # IN's spine sits among its own devices and the channel assembly lands on it
-# at this x. LC and CASG run up the left edge. CASG keeps its empty slot in
-# the group, because the channel assembly's AMPIN landing lies next to it
-# beside channel 5.
+# at this x. LC and CASG run up the left edge. CASG leaves its slot in the
+# group empty, so that the other spines keep their places and nothing passes
+# the channel assembly's AMPIN landing.
 set own_spines {IN 19.135 LC 1.2 CASG 2.6}
 set held_slots {CASG}
 
