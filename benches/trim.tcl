@@ -35,6 +35,7 @@ proc Main {} {
     figure dc_threshold_e [lindex $dcThresholds $code]
     figure pulsed_minus_dc_e [expr {$trimmed - [lindex $dcThresholds $code]}]
     figure dc_target_e [dict get $settings dc_target]
+    figure dc_untrimmed_e [lindex $dcThresholds $referenceCode]
     figure gain_uv_per_e [expr {[dict get $sample gain] * 1e6}]
     figure step_e [step_electrons [dict get $sample drops] [dict get $sample gain]]
     figure cinj_ff [expr {[dict get $sample cinj] * 1e15}]
