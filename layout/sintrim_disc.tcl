@@ -344,30 +344,37 @@ foreach {name x_offset} {XMC1 -0.5 XMC2 0.5} {
 }
 
 # Input pair
-# Twelve units of two 6 um fingers in one row, XMP1 (A) and XMP2 (B) as
-# A B B A A B B A A B B A, with a dummy at each end. Inside the row three
-# metal2 bars collect TAIL (sources), P1 and P2 (drains).
+# Eight units of four 6 um fingers in one row, XMP1 (A) and XMP2 (B) as
+# A B B A A B B A, with a two-finger dummy at each end. Inside the row
+# three metal2 bars collect TAIL (sources), P1 and P2 (drains).
 puts "placing the input pair"
 set pair_w 6
 set y_pair [expr {$y_sd4 + 0.6 + ($pair_w + 2.19) / 2.0}]
-set unit_pitch 3.25
-set x_unit0 [expr {$x_mid - 6.5 * $unit_pitch}]
 set y_bar_tail [expr {$y_pair + 1.3}]
 set y_bar_p1 [expr {$y_pair - 0.1}]
 set y_bar_p2 [expr {$y_pair - 1.6}]
 set y_inp [expr {$y_pair + $pair_w / 2.0 + 1.7}]
 set y_inn [expr {$y_pair + $pair_w / 2.0 + 2.3}]
-set order {D A B B A A B B A A B B A D}
+set order {D A B B A A B B A D}
+set row_width 0
+foreach role $order {
+    set nf [expr {$role eq "D" ? 2 : 4}]
+    set row_width [expr {$row_width + $nf * 0.79 + 1.67}]
+}
+set x [expr {$x_mid - $row_width / 2.0}]
 set x_inp_end 0
 set x_inn_end 0
-for {set i 0} {$i < 14} {incr i} {
+for {set i 0} {$i < [llength $order]} {incr i} {
     set role [lindex $order $i]
+    set nf [expr {$role eq "D" ? 2 : 4}]
+    set half [expr {($nf * 0.79 + 1.67) / 2.0}]
     set name pair$i
-    set x [expr {$x_unit0 + $i * $unit_pitch}]
-    mos $name p $x $y_pair $pair_w 0.5 2 0
+    set x [expr {$x + $half}]
+    mos $name p $x $y_pair $pair_w 0.5 $nf 0
     gate_bar $name 1
-    via1 [stripe $name 0] $y_bar_tail v
-    via1 [stripe $name 2] $y_bar_tail v
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        via1 [stripe $name $k] $y_bar_tail v
+    }
     set y_top_pad [pad_y $name 1]
     switch $role {
         D {
@@ -376,21 +383,26 @@ for {set i 0} {$i < 14} {incr i} {
                 [expr {$x - 0.625 + 0.1}] [expr {$y_top_pad + 0.115}]
         }
         A {
-            via1 $x $y_bar_p1 v
+            for {set k 1} {$k < $nf} {incr k 2} {
+                via1 [stripe $name $k] $y_bar_p1 v
+            }
             vline $x $y_top_pad $y_inp
             via1 $x $y_inp v
             set x_inp_end $x
         }
         B {
-            via1 $x $y_bar_p2 v
+            for {set k 1} {$k < $nf} {incr k 2} {
+                via1 [stripe $name $k] $y_bar_p2 v
+            }
             vline $x $y_top_pad $y_inn
             via1 $x $y_inn v
             set x_inn_end $x
         }
     }
+    set x [expr {$x + $half}]
 }
 set x_pair_first [stripe pair0 0]
-set x_pair_last [stripe pair13 2]
+set x_pair_last [stripe pair[expr {[llength $order] - 1}] 2]
 track $y_bar_tail $x_pair_first $x_pair_last
 track $y_bar_p1 [dict get $drops XMC1] $x_pair_last
 track $y_bar_p2 $x_pair_first $x_pair_last

@@ -7,11 +7,10 @@ XMPT TAIL IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.
 XMPS TAIL2 IB_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
 
 * input pair
-* 36 um2 a side. Its gate is most of PRE's load: three quarters of the first cut's
-* 48 um2 lets PRE rise fast enough for ToT to catch a doubled Ikrum, and the
-* larger second stage below wins back most of the offset (note "Ikrum re-centred").
-XMP1 P1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=3.48 ps=20.06
-XMP2 P2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=3.48 ps=20.06
+* 48 um2 a side, for less threshold spread. Its gate is most of PRE's load, so
+* the size also sets PRE's rise (note "Ikrum re-centred").
+XMP1 P1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
+XMP2 P2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
 
 * keep the pair's drain capacitance off A and B
 XMC1 A VSSA P1 P1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
