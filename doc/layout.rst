@@ -69,11 +69,17 @@ Blocks
      - 159.72
      - 51
      - ``signoff/sintrim_preamp.toml``
+   * - ``sintrim_disc``
+     - 50.00
+     - 57.37
+     - 25
+     - ``signoff/sintrim_disc.toml``
 
-All three fit within the 50 um channel pitch. The sizes are those of the GDS
+All four fit within the 50 um channel pitch. The sizes are those of the GDS
 bounding box. The device counts are netgen's, after it merges parallel
-fingers and series units, in the sign-off run of commit a462d59, and the
-preamplifier's in that of commit 7134325.
+fingers and series units, in the sign-off run of commit a462d59, the
+preamplifier's in that of commit 7134325, and the discriminator's in
+``signoff run signoff/sintrim_disc.toml`` on commit 05182f8.
 
 Trim DAC
 --------
@@ -349,7 +355,7 @@ Discriminator
 
    ``$PYTHON_EXE layout/png.py build/gds/sintrim_disc.gds doc/sintrim_disc.png``
 
-The discriminator is 50.00 um wide and 59.42 um high. From the bottom, it
+The discriminator is 50.00 um wide and 57.37 um high. From the bottom, it
 holds the load resistor array, a gate channel, a row of the small devices, a
 source-drain channel, the input pair with its two input tracks above it, and
 the bias mirror along the top edge.
@@ -363,8 +369,10 @@ through a metal1 jumper, and where they are not it crosses the other
 string's pair on a metal2 jumper at the opposite end. The ring carries VSSA
 on metal1 along its top and bottom edges.
 
-The input pair is twelve units of two 6 um fingers in one row, with a dummy
-unit at each end, all in one well on TAIL:
+The input pair (96 um by 0.5 um a side, 48 um2) is eight units of four 6 um
+fingers in one row, with a dummy unit of two fingers at each end, all in one
+well on TAIL. Units of four fingers keep the row within the block's width,
+so the block is no higher than with the smaller pair:
 
 .. list-table::
    :header-rows: 1
@@ -380,16 +388,8 @@ unit at each end, all in one well on TAIL:
      - 7
      - 8
      - 9
-     - 10
-     - 11
-     - 12
-     - 13
    * - Device
      - dummy
-     - XMP1
-     - XMP2
-     - XMP2
-     - XMP1
      - XMP1
      - XMP2
      - XMP2
@@ -436,11 +436,11 @@ reaches the inverters down the east edge on metal1.
      - resistor ring, bottom west corner
 
 The block passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS (25 devices), and ``signoff run signoff/sintrim_disc.toml`` ends with
-SIGNOFF PASS. Its own row ramps INP through INN at 0.3 mV/ns, from 8 mV
-below to 16 mV above, about as PRE crosses a 1000 e- threshold on a
-3000 e- pulse, and measures the time to OUT at half the supply on the
-extracted block alone:
+LVS (25 devices), and ``signoff run signoff/sintrim_disc.toml`` on commit
+05182f8 ends with SIGNOFF PASS. Its own row ramps INP through INN at
+0.3 mV/ns, from 8 mV below to 16 mV above, about as PRE crosses a 1000 e-
+threshold on a 3000 e- pulse, and measures the time to OUT at half the
+supply on the extracted block alone:
 
 .. list-table::
    :header-rows: 1
@@ -452,19 +452,23 @@ extracted block alone:
      - ff_hot
    * - Discriminator delay on the ramp, extracted (ns)
      - at most 75
-     - 63.8
-     - 63.3
-     - 65.6
+     - 68.7
+     - 68.1
+     - 70.5
    * - The same on the schematic (ns, not a row)
      -
-     - 39.9
-     - 39.7
-     - 41.2
+     - 44.9
+     - 44.6
+     - 46.3
 
-The extracted block has 265 fF of wiring capacitance in all. Z, A and B
-are driven by a few hundred nA, so the few femtofarads of track at each of
-them account for most of the difference (see the failure note
-"Discriminator slowed by its own wiring").
+The schematic figures are from ``signoff sim signoff/sintrim_disc.toml disc
+--schematic`` at each corner on the same commit. With the pair at 36 um2 a
+side (commit fd053cc) the same runs gave 66.9, 66.1 and 68.7 ns extracted
+and 43.6, 43.1 and 45.0 ns on the schematic, so the larger pair costs about
+1.8 ns and adds no wiring at Z, A or B. The extracted block has 259 fF of
+wiring capacitance in all. Z, A and B are driven by a few hundred nA, so
+the few femtofarads of track at each of them account for most of the
+difference (see the failure note "Discriminator slowed by its own wiring").
 
 Channel assembly
 ----------------

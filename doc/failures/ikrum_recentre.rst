@@ -93,3 +93,17 @@ Fix
 
 The figures of the whole channel with these changes are in the README's
 results table, from the sign-off run named there.
+
+Input pair back at 48 um2
+-------------------------
+
+The input pair was later returned to 48 um2 a side (96 um by 0.5 um, 16
+fingers) for less threshold spread, with the second stage's pair left at
+2 um2. On the extracted blocks (``signoff sim signoff/sintrim.toml tot
+--corner C`` on commit 05182f8), ToT at 16000 e- is 0.611, 0.619 and
+0.609 us at tt, ss_cold and ff_hot. The planted fault that doubles the
+Ikrum copy, applied to a copy of the same tree, gives 0.366, 0.367 and
+0.373 us, so it still falls below 0.4 us by 27 ns or more. The heavier load
+on PRE moves its peak after a 2000 e- hit from 115.8 to 123.3 ns at tt, and
+the phase margin at ff_hot falls from 62.9 to 60.3 deg (the same benches on
+commit fd053cc, with the pair at 36 um2).
