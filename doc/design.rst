@@ -16,7 +16,7 @@ PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 (about 0.51 V at tt, 0.45 to 0.57 V over the corners).
 
 The discriminator compares PRE with REF, which the trim DAC holds at
-VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (72 um by 0.5 um a side,
+VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (96 um by 0.5 um a side,
 1.2 uA of tail) is loaded by about 0.7 MOhm of poly a side, so the first
 stage stays linear at rest. A small PMOS pair into an NMOS mirror turns A
 and B into one swing at Z, which rests near VSSA, and two inverters drive

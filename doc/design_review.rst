@@ -180,9 +180,11 @@ row are in the README's results table, from the sign-off run named there.
      - The discriminator's offset devices were resized with the rebuild, and
        the preamplifier's share was measured (note "Leakage mirror area").
        The Krummenacher pair stays near 16 um2 for the phase margin. When
-       Ikrum was re-centred the input pair went to 36 um2 a side for speed,
-       and the spread is now 415 to 531 e-, above the sizing; it stays in
-       ``signoff/pending`` (note "Ikrum re-centred").
+       Ikrum was re-centred the input pair went to 36 um2 a side for speed.
+       With the faster loop of the cascoded input device it is back at
+       48 um2, and the leakage mirror is at twice its area. The spread
+       before trim stays above the sizing and in ``signoff/pending`` (notes
+       "Ikrum re-centred" and "Leakage mirror area").
      - ``dispersion_untrimmed`` at every corner and the trim bench's
        ``code_at_rail``.
    * - R15
