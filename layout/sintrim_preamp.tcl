@@ -278,23 +278,23 @@ set rows {
         {mos xmkm pfet_01v8 VDDA KRUM IB_KRUM VDDA {w 1 l 8 nf 1}}
     }}
     {1 {
-        {mos xccg nfet_01v8 VSSA VSSA CASG VSSA {w 12 l 20 nf 1}}
+        {mos xccg nfet_01v8 VSSA VSSA CASG VSSA {w 10.5 l 20 nf 1}}
         {mos xckr nfet_01v8 VSSA VSSA KRUM VSSA {w 10 l 6 nf 1}}
-        {mos xck pfet_01v8 KD KD VDDA KD {w 12 l 10 nf 1}}
+        {mos xcch nfet_01v8 VSSA VSSA CASG VSSA {w 3 l 10 nf 1}}
     }}
     {-1 {
         {resistor xrc IB_CAS CASG VSSA {w 0.35 l 14.425 nx 24}}
         {mos xcfg pfet_01v8 FOLDG FOLDG VDDA FOLDG {w 18 l 20 nf 1}}
     }}
     {1 {
-        {mos xmpd_a pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
-        {mos xmpl_a pfet_01v8 VDDA LC KD VDDA {w 3 l 16 nf 1}}
+        {mos xmpd_a pfet_01v8 VDDA KD KD VDDA {w 6 l 16 nf 1}}
+        {mos xmpl_a pfet_01v8 VDDA LC KD VDDA {w 6 l 16 nf 1}}
         {mos xsu1 pfet_01v8 VDDA SUA FOLDG VDDA {w 0.42 l 1 nf 1}}
         {mos xsu2 pfet_01v8 SUA SUY KD VDDA {w 0.42 l 1 nf 1}}
     }}
     {-1 {
-        {mos xmpl_b pfet_01v8 VDDA LC KD VDDA {w 3 l 16 nf 1}}
-        {mos xmpd_b pfet_01v8 VDDA KD KD VDDA {w 3 l 16 nf 1}}
+        {mos xmpl_b pfet_01v8 VDDA LC KD VDDA {w 6 l 16 nf 1}}
+        {mos xmpd_b pfet_01v8 VDDA KD KD VDDA {w 6 l 16 nf 1}}
         {mos xsup pfet_01v8 VDDA SUZ SUY VDDA {w 0.42 l 1 nf 1}}
         {mos xsuk nfet_01v8 VSSA KD SUZ VSSA {w 0.42 l 1 nf 1}}
     }}
@@ -327,7 +327,7 @@ set rows {
         {mos xmpc pfet_01v8 LC IN VSSA LC {w 0.42 l 1 nf 1}}
         {mim xcl OUT VSSA {w 2 l 2}}
         {mim xsuc SUY VSSA {w 4 l 4}}
-        {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 8 l 8 nf 1}}
+        {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 4 l 8 nf 2}}
     }}
 }
 set ports {IN AMPIN INJ OUT VBL IB_IN IB_CAS IB_KRUM VDDA VSSA}

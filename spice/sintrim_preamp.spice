@@ -47,7 +47,9 @@ XRC3 RC2 RC3 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
 XRC4 RC3 RC4 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
 XRC5 RC4 RC5 VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
 XRC6 RC5 CASG VSSA sky130_fd_pr__res_high_po w=0.35 l=57.7
-XCCG VSSA CASG VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 240 um2 in two devices, so that the row under the mirror stays within the block's height
+XCCG VSSA CASG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.5 l=20 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XCCH VSSA CASG VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cascode bias
 * About 25 nA from two IB_CAS units in series, through a diode and a triode device at
@@ -57,7 +59,7 @@ XM6B CASN IB_CAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=
 XM7A CASB VCASP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM7B VCASP VCASP CASB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 0.5 pF, so the bias stack's noise stays below the shaping band
-XCCP VDDA VCASP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCCP VDDA VCASP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Krummenacher tail, IB_KRUM turned into an NMOS sink, 1:1 twice
 XMKD IB_KRUM IB_KRUM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,14 +76,15 @@ XMKA IN VBL KS VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.74 pd=8.6
 XMKB KD OUT KS VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.74 pd=8.6 ps=12.9
 
 * leakage mirror and its filter
-* 96 um2 each for 0.85 mV of offset; the gates are held by CK, so their channel charge is harmless
-XMPD KD KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPL LC KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 192 um2 each for about 0.6 mV of offset
+* Their own 384 um2 of gate over the VDDA well hold KD. A separate capacitor to VDDA
+* in a well of its own on KD would add that well's capacitance to the substrate, which
+* makes KD lag a VDDA step and puts the charge through the mirror onto IN.
+XMPD KD KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=16 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMPL LC KD VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=16 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * cascode the mirror's drain off IN, gate on VSSA and body on its source, so that
 * nothing on IN's side of it follows VDDA
 XMPC IN VSSA LC LC sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 1 pF to VDDA, in accumulation like XCFG, so that a VDDA step leaves the mirror alone
-XCK KD VDDA KD KD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * hold KD through an overload
 * Once PRE is some 0.3 V above VBL the pair's common source turns XOD on, and XOX feeds
