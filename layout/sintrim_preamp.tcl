@@ -344,6 +344,7 @@ set track_pitch 0.66
 # The first quiet net of a channel that holds VSSA takes VSSA's own track as
 # its shield. AMPIN, at the bottom of its channel, is shielded on both sides.
 set quiet {IN LC AMPIN}
+set follow {IB_IN IB_KRUM FOLDG VCASP OVA OVX CASB SUA}
 set double {AMPIN}
 set loud {OUT}
 set spine_pitch 0.8
@@ -553,6 +554,21 @@ for {set c 0} {$c < $channel_count} {incr c} {
         set order [lsearch -all -inline -not -exact $order VSSA]
         set at [lsearch -exact $order $shared]
         set order [linsert $order [expr {$at == 0 ? 1 : $at}] VSSA]
+    }
+
+    # move KD beside VDDA
+    # KD must follow a VDDA step, and every femtofarad it has to a quiet net
+    # makes it lag and puts the difference through the mirror onto IN.
+    # KD takes the side of VDDA whose other neighbour follows VDDA too.
+    if {"KD" in $order && "VDDA" in $order} {
+        set order [lsearch -all -inline -not -exact $order KD]
+        set at [lsearch -exact $order VDDA]
+        set above [lindex $order [expr {$at + 1}]]
+        if {$above ni $follow && $at > 0 && [lindex $order [expr {$at - 1}]] in $follow} {
+            set order [linsert $order $at KD]
+        } else {
+            set order [linsert $order [expr {$at + 1}] KD]
+        }
     }
 
     set track [dict create]
