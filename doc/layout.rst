@@ -66,14 +66,14 @@ Blocks
      - ``signoff/sintrim_bias.toml``
    * - ``sintrim_preamp``
      - 49.37
-     - 159.72
+     - 159.63
      - 51
      - ``signoff/sintrim_preamp.toml``
 
 All three fit within the 50 um channel pitch. The sizes are those of the GDS
 bounding box. The device counts are netgen's, after it merges parallel
 fingers and series units, in the sign-off run of commit a462d59, and the
-preamplifier's in that of commit 7134325.
+preamplifier's in that of commit 090b843.
 
 Trim DAC
 --------
@@ -221,7 +221,7 @@ schematic's names.
      - XRF5, XM7A / XM7B, XMKD, XMKM
    * - 6, 7
      - up, down
-     - XCCG, XCKR, XCK / XRC1 to XRC6 as 24 poly bodies in series, XCFG
+     - XCCG, XCKR, XCCH / XRC1 to XRC6 as 24 poly bodies in series, XCFG
    * - 8, 9
      - up, down
      - mirror units D, L, XSU1, XSU2 / mirror units L, D, XSUP, XSUK
@@ -231,17 +231,23 @@ schematic's names.
        XMKA, XMKB, XMKB, XMKA, dummy, XMNC
    * - 12, 13
      - up, down
-     - XOL, XOS1, XOS2, XOD, XOX / XCF, XCI, XMPC, XCL, XSUC, XCCP
+     - XOL, XOS1, XOS2, XOD, XOX / XCF, XCI, XMPC, XCL, XSUC, XCCP (two
+       fingers)
 
 The Krummenacher pair is drawn as four units of two fingers (W 4 um) in the
 order A B B A between two dummies with every terminal on VSSA. The leakage
-mirror is four units of W 3 um, cross-coupled over two rows, and its drain
+mirror is four units of W 6 um, cross-coupled over two rows, and its drain
 LC rises on a metal4 spine at the left edge to the mirror's cascode XMPC in
 the MIM row. XMPC sits in its own n-well, whose tap ring is LC, between two
-MIM capacitors and away from every VDDA well. XCFG and XCK also sit in
-their own n-wells, whose tap ring is their source and drain net. The input
-device's cascode XMNC is drawn as four fingers of W 2.5 um (the schematic's
-W 10 um in two fingers), so that it fits the height of row 11. Its drain
+MIM capacitors and away from every VDDA well. XCFG also sits in its own
+n-well, whose tap ring is FOLDG. The leakage mirror's gate KD has no
+filter capacitor of its own. The mirror's gates hold it to VDDA, and a
+well on KD would add its capacitance to the substrate (0.12 fF/um2), which
+makes KD lag a VDDA step. XCCG is drawn as W 10.5 um and W 3 um (XCCH) at
+the same 240 um2 as before, so that row 6 is low enough for the taller
+mirror rows. The input device's cascode XMNC is drawn as four fingers of
+W 2.5 um (the schematic's W 10 um in two fingers), so that it fits the
+height of row 11. Its drain
 FOLD and source ND land on the channel between rows 10 and 11, where XM1,
 XM2 and XM3 also land, and its gate CASG comes up the left edge on a metal4
 spine of its own.
@@ -265,13 +271,18 @@ three nets are therefore routed as quiet nets:
   wherever it crosses a row. The side lines break where the channel
   assembly lands its AMPIN link on IN's spine. LC's spine has the same
   plate and a VSSA line on its right.
+* KD takes the track beside VDDA in every channel that holds both, on the
+  side where the other neighbour also follows VDDA (FOLDG, IB_IN or OVX),
+  because every capacitance from KD to a quiet net makes KD lag a VDDA
+  step, and the mirror copies the lag onto IN. KD keeps about 11 fF to
+  VSSA, 4.5 fF to KS and 3.2 fF to LC.
 * AMPIN's spine at the right edge climbs to the height of IN's lowest
   track, where its pin is, so that the channel assembly's metal5 link meets
   IN's spine without IN crossing a channel.
 
 The largest couplings of IN and AMPIN in the extracted preamplifier are
 printed by ``scripts/in_couplings.tcl`` from a run's netlist, here that of
-``signoff sim signoff/sintrim.toml supply --corner tt`` on commit 7134325:
+``signoff sim signoff/sintrim.toml supply --corner tt`` on commit 090b843:
 
 .. code-block:: sh
 
@@ -285,7 +296,7 @@ printed by ``scripts/in_couplings.tcl`` from a run's netlist, here that of
      - fF
    * - IN
      - VSSA
-     - 13.00
+     - 12.99
    * - IN
      - OUT
      - 1.72
@@ -309,29 +320,29 @@ printed by ``scripts/in_couplings.tcl`` from a run's netlist, here that of
      - 0.05
    * - AMPIN
      - VSSA
-     - 3.63
+     - 3.65
    * - AMPIN
      - ND
-     - 1.17
+     - 1.16
    * - AMPIN
      - VDDA
      - 0.46
    * - AMPIN
      - FOLDG
-     - 0.27
+     - 0.30
    * - AMPIN
      - IB_KRUM
-     - 0.24
-   * - AMPIN
-     - IB_IN
-     - 0.11
+     - 0.22
    * - AMPIN
      - VCASP
      - 0.10
+   * - AMPIN
+     - IB_IN
+     - 0.10
 
 IN and AMPIN together keep about 1.5 fF to nets that follow VDDA, against
-about 8 fF before the cascodes were drawn. LC still has 2.3 fF to KD and
-1.6 fF to VDDA, most of it where the mirror units' KD and VDDA stubs pass
+about 8 fF before the cascodes were drawn. LC still has 3.2 fF to KD and
+2.3 fF to VDDA, most of it where the mirror units' KD and VDDA stubs pass
 under LC's track and inside the units themselves. About 1.5 fF of IN's
 coupling to OUT lies in the MIM row itself, where Cf's two plates and their
 stubs sit. MIM plates land on metal2 stubs 1.75 um below the capacitor,
@@ -491,8 +502,8 @@ exactly, because the discriminator is 50 um wide.
      - Area (um2)
    * - ``sintrim_channel``
      - 50.00
-     - 314.45
-     - 15722
+     - 314.31
+     - 15716
 
 The wires between the blocks are drawn by the script. Each net that reaches
 the preamplifier rises on the metal4 track of its own spine, which is empty

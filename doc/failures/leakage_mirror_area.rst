@@ -39,3 +39,9 @@ was not analysed further.
 Result. The mirror keeps W 6 um, L 16 um. Enlarging it would take an
 estimated 0.1 mV off PRE's spread in quadrature, which does not pay for the
 noise. The same holds for VBL's ten master devices in the bias block.
+
+Later the mirror was doubled to W 12 um, L 16 um in two fingers each side,
+for less threshold spread, and its filter capacitor XCK was removed (see the
+note on the supply step charge on IN). On the extracted blocks at ff_hot this
+gave 62.4 degrees and 186.5 e- (stability and noise benches, commit
+090b843). The spread of PRE over mismatch samples was not measured again.
