@@ -75,7 +75,7 @@ XCKR VSSA KRUM VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58
 XMKA IN VBL KS VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.74 pd=8.6 ps=12.9
 XMKB KD OUT KS VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.74 pd=8.6 ps=12.9
 
-* leakage mirror and its filter
+* leakage mirror
 * 192 um2 each for about 0.6 mV of offset
 * Their own 384 um2 of gate over the VDDA well hold KD. A separate capacitor to VDDA
 * in a well of its own on KD would add that well's capacitance to the substrate, which
