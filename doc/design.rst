@@ -34,7 +34,7 @@ The pair is NMOS, with its tail sinking Ikrum (16 nA by default, note "Ikrum
 re-centred") and its
 reference gate on VBL. The device on VBL sinks current from IN, and the device
 on PRE drives a PMOS diode whose copy sources current into IN. The diode's
-gate is held by 1 pF, so during a pulse the copy keeps its quiescent Ikrum/2
+gate is held by the two mirror devices' own gates, some 3 pF, so during a pulse the copy keeps its quiescent Ikrum/2
 while the pair's IN side turns off, and PRE returns at about Ikrum/2 into Cf.
 At rest the copy supplies the sensor's leakage. While a large overload
 saturates the pair, a clamp feeds KD about Ikrum/2, so that the filter is not
@@ -56,8 +56,9 @@ ratios counted in identical unit devices because the kit's models are binned.
 The fold source copies IB_IN 21 times, so its gate, the output sink's gate
 and the Krummenacher tail's gate are low-pass filtered below the shaping band.
 The note "Bias noise through the fold mirror" gives the figures. Every gate
-filter is referenced to its device's source rail: FOLDG's and KD's are PMOS
-capacitors in accumulation to VDDA, the output sink's is a poly resistor and
+filter is referenced to its device's source rail: FOLDG's is a PMOS
+capacitor in accumulation to VDDA, KD is held by the leakage mirror's own
+gates (about 380 um2, to VDDA), the output sink's is a poly resistor and
 an NMOS capacitor to VSSA, and PDAC has none. A start-up circuit pulls FOLDG
 and KD down while VDDA ramps, until the fold source and the leakage mirror
 both conduct (notes "Supply step through the gate filters" and "Start-up held

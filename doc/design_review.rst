@@ -191,8 +191,8 @@ row are in the README's results table, from the sign-off run named there.
      - A step on VDDA at idle fired OUT, because PMOS gate filters were
        referenced to VSSA.
      - serious
-     - FOLDG's and KD's filters are accumulation PMOS capacitors to VDDA,
-       CASG's filter is poly, and PDAC has no capacitor (note "Supply step
+     - FOLDG's filter is an accumulation PMOS capacitor to VDDA, KD is held
+       by the leakage mirror's own gates, CASG's filter is poly, and PDAC has no capacitor (note "Supply step
        through the gate filters").
      - The ``supply`` bench and its own row ``supply_false_hits`` at every
        corner, which also print PRE's and REF's excursions in e-.
