@@ -38,7 +38,7 @@ proc ModelSettings {folder osdi header netlist preamp disc} {
     set gain [lindex [ModelGain session {xmodel.pre} {vinj} $cinj [expr {$trip + 0.008}]] 0]
     sintrim::session::stop session
 
-    # set the step for 150 e-; the trip moves with code 8's share of it
+    # set the chip-wide step; the trip moves with code 8's share of it
     set newStep [expr {$stepElectrons * $gain}]
     set trip [expr {$trip + $referenceCode * ($newStep - $step)}]
     dict set disc step $newStep

@@ -12,7 +12,8 @@ namespace eval sintrim::trim {
     namespace import ::sintrim::channel::* ::sintrim::measure::choose_code
 
     variable targetElectrons 1000.0
-    variable stepElectrons 150.0
+    # 16 codes of 128 e- span +-2.6 sigma of the DC spread at ss_cold, the widest
+    variable stepElectrons 128.0
     variable referenceCode 8
     variable nominalItrim 9.6e-9
     variable halfWidth 50.0
@@ -55,7 +56,7 @@ proc sintrim::trim::chip_settings {folder} {
     variable nominalSpan
     variable tripRate
 
-    # set ITRIM for a 150 e- step
+    # set ITRIM for the chosen step
     progress "chip-wide settings from the mismatch-free channel"
     set session [sintrim::session::start [file join $folder nominal.sp] [file join $folder nominal.log]]
     set rest [rest session]
