@@ -292,14 +292,16 @@ row are in the README's results table, from the sign-off run named there.
        A 150 e- step alone gives 43 e-, and the step is forced by a spread
        of 466 to 531 e- before trim.
      - serious
-     - Not fixed. The follower front end that was to cut the spread and
-       raise the pulsed gain was withdrawn (note "Follower front end"). The
-       step stays 150 e-, and the trim bench prints the parts of the
-       dispersion (quantisation, pulsed-minus-DC, gain).
+     - The cascoded input device raised the pulsed gain, the
+       discriminator's pair is back at 48 um2 and the leakage mirror at twice
+       its area, which cut the spread before trim to 379, 451 and 328 e-
+       (DC part 316, 359 and 284 e-). The step is 128 e-, whose 16 codes
+       span 2.68 sigma of the DC spread at ss_cold. The follower front end
+       was withdrawn (note "Follower front end").
      - ``dispersion_trimmed`` at every corner, the own stretch rows
-       ``dispersion_part_*`` and ``scripts/dispersion_parts.tcl``, and a
-       second draw of 30 samples at ss_cold. The 47 e- budget and the
-       spread are listed in ``signoff/pending``.
+       ``dispersion_part_*``, ``dispersion_untrimmed_dc`` and
+       ``scripts/dispersion_parts.tcl``, and a second draw of 30 samples at
+       ss_cold. The spread before trim is listed in ``signoff/pending``.
    * - R28
      - PRE peaks about 200 ns after a hit, because the discriminator's pair
        loads PRE with about 300 fF. It costs gain, walk, trailing delay and
@@ -374,9 +376,10 @@ row are in the README's results table, from the sign-off run named there.
        47 e- misses 49.5 e- on 30 samples about 40 % of the time.
      - serious
      - The 47 e- budget is judged as the sum of the measured parts, and each
-       30-sample figure is held at 49.5 e-. Not met, see R27.
-     - ``scripts/dispersion_parts.tcl`` on a sign-off run, the second draw,
-       and ``signoff/pending``.
+       30-sample figure is held at 49.5 e-. The step is chosen from the DC
+       spread, which is what the codes span.
+     - ``scripts/dispersion_parts.tcl`` on a sign-off run, and the second
+       draw.
    * - R37
      - The input device's overlap to FOLD, which follows VDDA, is about
        4.9 fF, about 31 e- per mV.
