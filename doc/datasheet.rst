@@ -100,7 +100,7 @@ IREF is 0.5 uA at every corner. VTH and ITRIM are chip-wide settings. You set
 them once per chip from a pixel without mismatch, or from the mean of many
 pixels:
 
-1. Set ITRIM so that one code moves the threshold by 150 e- near 1000 e-.
+1. Set ITRIM so that one code moves the DC threshold by 128 e- near 1000 e-.
 2. Set VTH so that the nominal pixel's pulsed threshold at 1000 e- lies
    half a step above code 8, between codes 7 and 8.
 

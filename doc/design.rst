@@ -160,7 +160,7 @@ The trim bench runs two ngspice processes for each sample.
 
 1. On the mismatch-free netlist it measures the DAC's drops at codes 0, 8
    and 15 and the DC trip at code 8, takes the gain with VTH just above the
-   trip, and scales ITRIM for a DC step of 150 e-. It then puts VTH 1000 e-
+   trip, and scales ITRIM for a DC step of 128 e-. It then puts VTH 1000 e-
    above the trip and bisects the pulsed threshold. The difference between
    the two is the channel's pulsed-minus-DC offset, so the DC target, the DC
    threshold at which the pulsed one is 1000 e-, is 1000 e- less that offset.

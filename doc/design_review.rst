@@ -22,8 +22,8 @@ row whose covering part is not built yet says so, and the part is listed in
        during the rise, so a step sized on Q/Cf is 187 e- and quantisation
        alone is 54 e-.
      - serious
-     - Every budget is in the pulsed gain, and one step is 150 e- of pulsed
-       threshold.
+     - Every budget is in the pulsed gain. One step was 150 e-, and is now a
+       128 e- DC step (R27).
      - The trim bench prints ``gain_uv_per_e`` and ``step_e`` for every
        sample, and the dispersion rows run at every corner.
    * - R2
@@ -32,7 +32,7 @@ row whose covering part is not built yet says so, and the part is listed in
        limit.
      - serious
      - ITRIM is a chip-wide setting, set at each corner from the
-       mismatch-free channel for a 150 e- step, with code 8 half a step below
+       mismatch-free channel for the step (128 e-), with code 8 half a step below
        1000 e-.
      - The trim bench sets ITRIM and VTH on the mismatch-free netlist in each
        run and prints ``itrim_na``, ``vth_v`` and ``step_e``.
@@ -158,7 +158,7 @@ row are in the README's results table, from the sign-off run named there.
      - The code is chosen from the DC trip points alone: the code whose DC
        threshold lies nearest the DC target, which the mismatch-free channel
        gives in the same run. ITRIM is set on the mismatch-free channel for
-       a 150 e- DC step, which the fast discriminator follows.
+       a DC step (128 e-, R27).
      - ``dispersion_trimmed`` at every corner. The trim bench prints
        ``dc_threshold_e``, ``pulsed_minus_dc_e`` at the chosen code,
        ``dc_target_e`` and ``code_at_rail`` for every sample, and
