@@ -34,8 +34,7 @@ Attempts, all at ss_cold on 30 extracted samples:
      - 60.7
      - 530
      - 46.7
-   * - discriminator pair at 48 um2, step 150 e- (commit 53c8fd3 with the
-       pair of 05182f8)
+   * - discriminator pair at 48 um2, step 150 e- (commit 511704e)
      - 57.9
      - 464
      - 50.6
