@@ -41,3 +41,18 @@ code 9, one below the DC code 10. The sar bench therefore leaves ``trtol`` at
 (tt with 5 samples and ss_cold with 2). The channel bench still runs at
 ``trtol`` 7 with Gear. It kept the latch at the corners of CI, but its margin
 against this loss has not been measured.
+
+Edge stepped over
+-----------------
+
+With the cascoded input device, the 48 um2 discriminator pair and the
+doubled leakage mirror, the assembly's channel bench gave two errors at
+ff_hot in the CI run of commit c3c3783 (``signoff run
+signoff/sintrim_channel.toml``): at 3000 and 16000 e- OUT fired and the ToT
+register counted right, but the hit latch never set. The trace shows a
+2.7 ns time step across OUT's 3 ns rising edge, so the latch's clock edge
+fell between two points.
+
+Fix. The channel bench limits the step to 0.5 ns. On the same netlist at
+ff_hot it then gives no error (``signoff sim signoff/sintrim_channel.toml
+channel --corner ff_hot``, 85 s).
