@@ -12,8 +12,12 @@ at 1000 e- from 415 to 531 e- rms to 48 to 54 e- rms. OUT drives a ToT
 register and a hit latch of ``sky130_fd_sc_hd`` flip-flops, and a trim
 controller in SystemVerilog can search each pixel's code on the chip.
 
-Unless a row says otherwise, every figure on this page comes from the CI run
-of commit 246b930 on a clean clone, which ran ``signoff run`` on every
+The curves, the trim settings and the step come from the CI run of commit
+c3c3783 on a clean clone, and the README's results table gives that run's
+rows. Unless a section says otherwise, its other figures come from the CI run
+of commit 246b930, before the cascoded input device, the 48 um2
+discriminator pair, the doubled leakage mirror and the 128 e- step, and were
+not rerun for this page. Both runs ran ``signoff run`` on every
 configuration with fixed mismatch seeds 1 to 30. The four analog blocks are
 simulated as extracted from their layouts. The channel wrapper, its estimated
 wire loads between blocks and the two flip-flops are netlists.
@@ -104,7 +108,7 @@ pixels:
 2. Set VTH so that the nominal pixel's pulsed threshold at 1000 e- lies
    half a step above code 8, between codes 7 and 8.
 
-The settings that the trim bench finds in the CI run are these.
+The settings that the trim bench finds in the CI run of commit c3c3783 are these.
 
 .. list-table::
    :header-rows: 1
@@ -114,21 +118,21 @@ The settings that the trim bench finds in the CI run are these.
      - ss_cold
      - ff_hot
    * - ITRIM (nA)
-     - 9.755
-     - 8.086
-     - 12.02
+     - 8.719
+     - 7.174
+     - 10.87
    * - VTH (V)
-     - 0.5169
+     - 0.5161
      - 0.5781
-     - 0.4597
+     - 0.4583
    * - Pulsed gain at PRE, 30 samples (uV/e-)
-     - 6.53 to 6.79
-     - 5.76 to 5.99
-     - 7.34 to 7.63
+     - 6.82 to 7.21
+     - 5.98 to 6.31
+     - 7.75 to 8.19
    * - Step of one code, 30 samples (e-)
-     - 129 to 172
-     - 127 to 176
-     - 131 to 169
+     - 108 to 146
+     - 107 to 151
+     - 108 to 142
 
 A fixed ITRIM does not serve, because the step would then follow the resistor
 corner and Cf and would range from 0.75 to 1.29 times its value over the
@@ -142,7 +146,7 @@ unused DAC units are steered to VTH. Along a column fed from one end, the
 drop at the far end grows with the square of the column's length. For a drop
 under one step, the line resistance per pixel must stay below
 2·V_step/(I·N·(N+1)), where V_step is one step in volts (0.89 mV at ss_cold,
-the smallest, from 150 e- at 5.91 uV/e-), I is the current per channel and
+the smallest, from 128 e- at 6.14 uV/e- in the CI run of commit c3c3783), I is the current per channel and
 N is the number of pixels on the line.
 
 .. list-table::
@@ -454,7 +458,7 @@ These are 16 pixels, so their sigma scatters by about 18 %.
 Layout
 ------
 
-The channel is 50.0 um wide and 314.4 um high (15722 um2), 6.3 pixels of
+The channel is 50.0 um wide and 314.3 um high (15716 um2, CI run of commit c3c3783), 6.3 pixels of
 50 by 50 um, and is DRC and LVS clean in its own configuration. The layout
 guide gives each block.
 

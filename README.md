@@ -6,7 +6,7 @@ feedback turns the sensor charge into a pulse whose trailing edge falls at a
 constant current, a continuous-time discriminator gives time over threshold
 (ToT) at its output, and a 4-bit current DAC in the discriminator's reference
 branch trims each pixel's threshold. The trim brings the threshold dispersion
-at 1000 e- from about 415 to 530 e- rms to the specification's 60 e- rms or
+at 1000 e- from about 330 to 450 e- rms to the specification's 60 e- rms or
 less.
 
 ```
@@ -20,12 +20,12 @@ less.
 
 Every block is hand-written SPICE on the kit's devices and is drawn by a
 Magic Tcl script from the kit's own device generators. The four blocks are
-stacked into a channel 50.0 um wide and 314.4 um high. Every row below is
+stacked into a channel 50.0 um wide and 314.3 um high. Every row below is
 simulated on the blocks' extracted layouts.
 
 ## Results
 
-Figures come from the CI run of commit 246b930 on a clean clone (`make
+Figures come from the CI run of commit c3c3783 on a clean clone (`make
 layout` and `make cosim`, then `signoff run` on every configuration, as
 `.ci/run` does; fixed seeds 1 to 30), which leaves them in
 `build/signoff/NAME/spec/values.csv`. The four blocks are extracted from
@@ -36,53 +36,64 @@ settings, the curves and the conditions of each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 51.5 | 54.2 | 48.0 | met |
-| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 466 | 531 | 415 | stretch |
-| ENC at 100 fF | at most 200 e- | 183.1 | 174.7 | 188.9 | met |
-| ToT at 16000 e- | 0.4 to 1.0 us | 0.622 | 0.621 | 0.626 | met |
-| ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.377 | 0.372 | 0.386 | caught |
-| Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 1.8 | 1.8 | 2.9 | met |
-| Preamplifier phase margin | at least 55 deg | 70.0 | 70.0 | 70.7 | met |
-| Settling after a supply ramp | at most 100 us | 84.7 | 82.6 | 85.2 | met |
+| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 46.0 | 43.3 | 49.3 | met |
+| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 379 | 451 | 328 | stretch |
+| DC threshold dispersion before trim, which the codes span (own row, 30 samples) | printed | 316 | 359 | 284 | printed |
+| Parts of the dispersion after trim, quantisation, pulsed minus DC, gain, and their sum in quadrature (own rows) | budget 47 e- | 35.9, 13.7, 2.2; 38.5 | 37.1, 14.0, 2.5; 39.7 | 39.7, 12.6, 2.0; 41.7 | met |
+| ENC at 100 fF | at most 200 e- | 181.8 | 173.5 | 187.6 | met |
+| ToT at 16000 e- | 0.4 to 1.0 us | 0.651 | 0.669 | 0.640 | met |
+| ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.396, 0.393 and 0.391 over the three corners | | | caught |
+| Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 2.9 | 1.8 | 2.9 | met |
+| Preamplifier phase margin | at least 55 deg | 60.7 | 61.8 | 59.8 | met |
+| Settling after a supply ramp | at most 100 us | 73.5 | 72.8 | 73.9 | met |
 | Power, idle | at most 10 uW | 8.95 | | | met |
 | Whole channel errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 | False hits after a 10 mV step of VDDA (own row) | 0 | 0 | 0 | 0 | met |
+| Threshold charge per mV of VDDA step, PRE's excursion over the pulsed gain (own row) | at most 10 e-/mV | 29.8 | 27.8 | 30.6 | missed |
 | Trim controller through d_cosim, code against the DC code (5 samples) | at most 1 LSB | 1 | 1 | 1 | met |
-| Model against transistors, worst ToT error at 2000 to 16000 e- | at most 5 % | 3.19 | 3.53 | 1.89 | met |
-| ToT at 16000 e- on the model (own row) | 0.4 to 1.0 us | 0.622 | 0.624 | 0.626 | met |
-| ToT at 16000 e- on the model with one Ikrum copy stack left out (planted fault) | above 1.0 us | 1.107 | 1.117 | 1.096 | caught |
+| Model against transistors, worst ToT error at 2000 to 16000 e- | at most 5 % | 2.94 | 4.07 | 3.47 | met |
+| ToT at 16000 e- on the model (own row) | 0.4 to 1.0 us | 0.657 | 0.673 | 0.644 | met |
+| ToT at 16000 e- on the model with one Ikrum copy stack left out (planted fault) | above 1.0 us | 1.12 to 1.20 over the three corners | | | caught |
 | Trim controller bench failures, 40 pixels | 0 | 0 | | | met |
 | Unknown outputs after reset | 0 | 0 | | | met |
 | Planted logic fault (level at rest taken from the latch): bench failures | above 0 | 10 | | | caught |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.20, 0.094 | | | met |
 | Controller's routing, DRC and antenna violations | 0 | 0 | | | met |
-| Time walk, 3000 e- against 16000 e- | at most 25 ns | 45.4 | 43.7 | 47.9 | missed (stretch) |
-| ToT linearity from 2000 to 16000 e-, on the model | at most 5 % | 13.3 | 12.6 | 13.8 | missed (stretch) |
-| Recovery after 100 ke- until a 1500 e- hit is seen (own row) | printed | 4.0 us | 7.5 us | 4.25 us | printed |
-| Macro-pixel dispersion before and after trim, 16 pixels, on the model (own rows) | printed | 420, 45.2 | 468, 38.4 | 381, 48.2 | printed |
-| Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 64.2 | 76.1 | 51.3 | missed (plan) |
+| Time walk, 3000 e- against 16000 e- | at most 25 ns | 44.0 | 42.7 | 46.4 | missed (stretch) |
+| ToT linearity from 2000 to 16000 e-, on the model | at most 5 % | 14.7 | 14.6 | 14.6 | missed (stretch) |
+| Recovery after 100 ke- until a 1500 e- hit is seen (own row) | printed | 3.25 us | 3.0 us | 3.5 us | printed |
+| Macro-pixel dispersion before and after trim, 16 pixels, on the model (own rows) | printed | 330, 34.8 | 431, 41.7 | 288, 44.1 | printed |
+| Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 67.3 | 80.1 | 53.5 | missed (plan) |
+| PRE's peaking time after a 2000 e- hit (printed) | plan: 80 ns | 122.8 | 109.3 | 146.1 | missed (plan) |
 | Assembled channel, extracted flat, errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 
-The controller's figures at ss_cold and ff_hot come from `signoff sim` runs
-of 5 samples on the tree of commit 246b930 with their row added; the locked
-row draws its samples at tt only. The controller, its logic bench and its
+The controller's figures at ss_cold and ff_hot come from the own row's 5
+samples; the locked row draws its samples at tt only. The controller, its logic bench and its
 flow run as RTL and as a routed sky130hd netlist. The planted faults are
 caught in the same CI run: each turns its row into a failure at every
 corner.
 
 A 30-sample sigma scatters by about 13 %, so the dispersion after trim passes
-with 95 % confidence only at 49.5 e- or less, which ff_hot reaches and tt and
-ss_cold do not. `signoff` labels the deck rows "schematic" in its table
-because the two kit flip-flops have no layout; the blocks in those runs are
-their Magic extractions. A trim sample took 21.0 to 36.0 s of CPU in that
-run, a trim controller sample 109 to 138 s, a model corner 58 to 70 s and a
-macro-pixel corner 302 to 314 s. The CI run of commit 1deea7d, which added
-the controller's samples at ss_cold and ff_hot, gave the same figures on a
-busier host, with a trim sample at 22.5 to 55.8 s of CPU, above the 40 s that
-R16 aims at (`signoff/pending`), and took 1423 s. The default Ikrum is 16 nA, re-centred so
-that a doubled Ikrum brings ToT below 0.4 us (note "Ikrum re-centred"). The
-trailing delay is the time from PRE falling through REF to OUT falling,
-printed by the tot bench; the plan allows 50 ns.
+with 95 % confidence only at 49.5 e- or less, which every corner reaches. A
+second draw of 30 samples at ss_cold (`signoff sim signoff/sintrim.toml trim
+--corner ss_cold --samples 30 --seed 2026` on commit 4cd7206, the same
+sources) gave 47.6 e-. `signoff` labels the deck rows "schematic" in its
+table because the two kit flip-flops have no layout; the blocks in those runs
+are their Magic extractions. In that CI run a trim sample took 28.1 to
+49.7 s of CPU, a trim controller sample 118 to 152 s, a model corner 71 to
+82 s and a macro-pixel corner 345 to 368 s, and the run took 1512 s. The
+default Ikrum is 16 nA (note "Ikrum re-centred"); the doubled copy now
+leaves ToT only 1 to 2 % under 0.4 us. The trailing delay is the time from
+PRE falling through REF to OUT falling, printed by the tot bench; the plan
+allows 50 ns. The step is 128 e-, whose 16 codes span 2.68 sigma of the DC
+spread at ss_cold (note "Dispersion after trim without margin"). The supply
+row counts PRE's whole excursion after the step, so it also holds the
+discriminator pair's coupling onto PRE (note "Supply step charge on IN").
+In that CI run the assembled channel's bench lost the hit latch at ff_hot
+(two errors), because its time step crossed OUT's edge. With the step held
+to 0.5 ns it gives no error at any corner (`signoff sim
+signoff/sintrim_channel.toml channel --corner C` on commit 186e239; note "Hit
+latch lost to integration ringing"), which the table gives.
 
 Each drawn block and the assembled channel have their own configuration
 (`signoff/sintrim_BLOCK.toml`, `signoff/sintrim_channel.toml`) with DRC,
