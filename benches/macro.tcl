@@ -26,11 +26,11 @@ proc ModelSettings {folder osdi header netlist preamp disc} {
     set deck [file join $folder nominal_model.sp]
     sintrim::model::channel_model_deck $deck $osdi $header $netlist $preamp $disc
     set session [sintrim::model::start $deck [file join $folder nominal_model_step.log]]
-    sintrim::session::run session op
-    set vdd [sintrim::session::value session v(vdda_source)]
-    set dvdd [sintrim::session::value session v(dvdd_source)]
-    set cinj [sintrim::session::value session {@c.xcinjcopy.c1[capacitance]}]
-    set pre [sintrim::session::value session v(xmodel.pre)]
+    set rest [rest session xmodel.pre]
+    set vdd [dict get $rest vdd]
+    set dvdd [dict get $rest dvdd]
+    set cinj [dict get $rest cinj]
+    set pre [dict get $rest pre]
     set step [dict get $disc step]
     set_code session $referenceCode $dvdd
     set trip [dc_trip session [expr {$pre + $referenceCode * $step + [dict get $disc vos]}] \
@@ -266,6 +266,7 @@ proc Main {} {
     WriteArrayDeck $deck $osdi $headerPath $netlist $settings $preamp $pixels
     set session [sintrim::model::start $deck [file join $folder macro.log]]
     sintrim::session::run session op
+    # each model pixel's INJ reaches its IN through its MIM alone, so the copy is Cinj
     set cinj [sintrim::session::value session {@c.xcinjcopy.c1[capacitance]}]
     set vdd [dict get $settings vdd]
     set dvdd [dict get $settings dvdd]

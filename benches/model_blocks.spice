@@ -71,6 +71,11 @@ VPINJ p_inj_source 0 pulse(0.9 0.9 100n 2n 2n 1 2)
 RPINJ p_inj_source p_inj 1k
 CPSENSOR p_in 0 100f
 XPRE p_in p_in p_inj p_pre p_vbl p_ib_in p_ib_cas p_ib_krum vdda 0 sintrim_preamp
+* holds for the injection capacitance, raised to 1 uF for its AC run alone
+CPHOLDIN p_in p_hold_in 1e-21
+VPHOLDIN p_hold_in 0 0
+CPHOLDPRE p_pre p_hold_pre 1e-21
+VPHOLDPRE p_hold_pre 0 0
 CPWPRE p_pre 0 3f
 IPDISC p_ib_disc 0 {ib_disc}
 RPDISC p_ib_disc 0 100g

@@ -50,3 +50,9 @@ CHIT hit 0 2f
 
 * the channel model, named apart from XCH: its fitted cout already holds PRE's wire load
 XMODEL in vth trim0 trim1 trim2 trim3 out vdda 0 sintrim_channel_model
+
+* holds for the injection capacitance, raised to 1 uF for its AC run alone
+CHOLDIN in hold_in 1e-21
+VHOLDIN hold_in 0 0
+CHOLDPRE xmodel.pre hold_pre 1e-21
+VHOLDPRE hold_pre 0 0

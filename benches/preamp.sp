@@ -23,9 +23,12 @@ CDET in 0 100f
 
 XPRE in in inj pre vbl ib_in ib_cas ib_krum vdda 0 sintrim_preamp
 
-* copy of the injection MIM at its drawn size
-* Extraction renumbers the preamplifier's devices, so Cinj is read from this copy.
-XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* holds for the injection capacitance, raised to 1 uF for its AC run alone
+CHOLDIN in hold_in 1e-21
+VHOLDIN hold_in 0 0
+CHOLDPRE pre hold_pre 1e-21
+VHOLDPRE hold_pre 0 0
+.include benches/injection_capacitance.spice
 
 .control
 set num_threads=1
@@ -36,11 +39,8 @@ let offset_mv = abs(v(pre) - v(vbl)) * 1000
 echo "pre_v = $&v(pre)"
 echo "offset_mv = $&offset_mv"
 
-* pulsed gain at 2000 e- through the preamplifier's own Cinj
-let cinj = @c.xcinjcopy.c1[capacitance]
-let cinj_ff = cinj * 1e15
-echo "cinj_ff = $&cinj_ff"
-let step = 0.9 - 2000 * 1.602176634e-19 / cinj
+* pulsed gain at 2000 e- delivered into IN
+let step = 0.9 - 2000 * 1.602176634e-19 / $cinj_f
 alter @vinj[pulse] = [ 0.9 $&step 100n 2n 2n 1 2 ]
 tran 0.5n 1.2u
 meas tran pre_base find v(pre) at=99n

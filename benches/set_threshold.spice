@@ -1,16 +1,12 @@
 * Threshold setting shared by the channel benches
-
-* copy of the injection MIM at its drawn size
-* Extraction renumbers the preamplifier's devices, so Cinj is read from this copy.
-* LVS holds the drawn MIM within 1 % of it.
-XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+.include benches/injection_capacitance.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* read the supply and the injection capacitor of this run
+* read the supply and PRE's rest
 op
 set vdd_v = "$&v(vdda_source)"
 set dvdd_v = "$&v(dvdd_source)"
@@ -19,10 +15,6 @@ let sweep_lo = pre_rest - 0.015
 let sweep_hi = pre_rest + 0.03
 set sweep_lo = "$&sweep_lo"
 set sweep_hi = "$&sweep_hi"
-let cinj = @c.xcinjcopy.c1[capacitance]
-set cinj_f = "$&cinj"
-let cinj_ff = cinj * 1e15
-echo "cinj_ff = $&cinj_ff"
 
 * find VTH where OUT trips at rest, from a 1 mV/us falling ramp
 alter @vinj[pulse] = [ 0.9 0.9 100n 2n 2n 1 2 ]

@@ -8,10 +8,10 @@ source [file join $sintrim::channel::scripts measure.tcl]
 source [file join $sintrim::channel::scripts spice_session.tcl]
 
 namespace eval sintrim::channel {
-    namespace export write_deck nominal_header injection_mim rest set_code set_vth \
-        set_itrim set_leakage step_volts inject gain drops dc_trip fired fires threshold \
-        predicted_thresholds dc_thresholds gain_near_trip step_electrons cpu_seconds need \
-        figure
+    namespace export write_deck nominal_header injection_mim rest injection_capacitance \
+        set_code set_vth set_itrim set_leakage step_volts inject gain drops dc_trip fired fires \
+        threshold predicted_thresholds dc_thresholds gain_near_trip step_electrons cpu_seconds \
+        need figure
     namespace import ::sintrim::measure::*
     variable electron 1.602176634e-19
     variable injectAt 50e-9
@@ -35,14 +35,11 @@ proc sintrim::channel::figure {name value} {
 
 # Deck of the channel in a testbench, on one header and netlist, with the deck's
 # own lines ahead of the testbench
-# A copy of the injection MIM, at the size that the netlist holds between IN and
-# INJ, gives the run its Cinj: extraction renumbers the preamplifier's devices.
 proc sintrim::channel::write_deck {path title header netlist root
         {environment channel_env.spice} {lines {}}} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    lassign [injection_mim $text] width length
+    if {![file isfile $netlist]} {
+        error "netlist not found: $netlist"
+    }
     set channel [open $path w]
     puts $channel $title
     puts $channel ".include \"$header\""
@@ -52,12 +49,12 @@ proc sintrim::channel::write_deck {path title header netlist root
     }
     puts $channel ".include \"[file join $root benches $environment]\""
     puts $channel ".options method=gear"
-    puts $channel "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
     puts $channel ".end"
     close $channel
 }
 
-# Width and length in um of the MIM between IN and INJ in the preamplifier
+# Width and length in um of the MIM between IN and INJ in the preamplifier, for
+# the model's decks, whose INJ reaches IN through that MIM alone
 proc sintrim::channel::injection_mim {text} {
     set inside 0
     set found {}
@@ -115,14 +112,40 @@ proc sintrim::channel::nominal_header {text} {
     return $text
 }
 
-# Operating point at rest: supply, PRE and the injection capacitor
-proc sintrim::channel::rest {sessionVariable} {
+# Operating point at rest: supply, PRE and the injection capacitance
+proc sintrim::channel::rest {sessionVariable {pre xch.pre}} {
     upvar 1 $sessionVariable session
     sintrim::session::run session op
-    dict create vdd [sintrim::session::value session v(vdda_source)] \
+    set result [dict create vdd [sintrim::session::value session v(vdda_source)] \
         dvdd [sintrim::session::value session v(dvdd_source)] \
-        pre [sintrim::session::value session v(xch.pre)] \
-        cinj [sintrim::session::value session {@c.xcinjcopy.c1[capacitance]}]
+        pre [sintrim::session::value session v($pre)]]
+    dict set result cinj [injection_capacitance session]
+    return $result
+}
+
+# Whole capacitance through which INJ delivers charge into IN, wiring included
+# An AC run at 1 MHz reads the current into IN with IN and PRE held at AC ground
+# by the bench's hold capacitors, which are raised to 1 uF for that run alone.
+proc sintrim::channel::injection_capacitance {sessionVariable {source vinj} {inj inj}
+        {probe vholdin} {holds {choldin choldpre}}} {
+    upvar 1 $sessionVariable session
+    foreach hold $holds {
+        sintrim::session::run session "alter $hold = 1u"
+    }
+    sintrim::session::run session "alter @$source\[acmag\] = 1"
+    sintrim::session::run session "ac lin 1 1meg 1meg"
+    sintrim::session::run session \
+        "let cinj_whole = real(mean(imag(i($probe) / v($inj)) / (2 * pi * frequency)))"
+    set capacitance [sintrim::session::value session cinj_whole]
+    sintrim::session::run session "alter @$source\[acmag\] = 0"
+    foreach hold $holds {
+        sintrim::session::run session "alter $hold = 1e-21"
+    }
+    # a femtofarad is far below any injection capacitor, so less means no path
+    if {!($capacitance > 1e-15)} {
+        error "no capacitance from [string toupper $inj] into IN: $capacitance F"
+    }
+    return $capacitance
 }
 
 proc sintrim::channel::set_code {sessionVariable code dvdd} {

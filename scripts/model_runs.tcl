@@ -93,10 +93,9 @@ proc sintrim::model::compile {source osdi} {
 # Deck of some block benches on one header and netlist
 proc sintrim::model::block_deck {path title header netlist sections} {
     variable root
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    lassign [sintrim::channel::injection_mim $text] width length
+    if {![file isfile $netlist]} {
+        error "netlist not found: $netlist"
+    }
     set blocks [file join $root benches model_blocks.spice]
     set channel [open $path w]
     puts $channel $title
@@ -105,7 +104,6 @@ proc sintrim::model::block_deck {path title header netlist sections} {
     foreach section [concat supplies $sections] {
         puts $channel ".lib \"$blocks\" $section"
     }
-    puts $channel "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
     # The header's wire loads name the channel's nets, which float in these
     # benches, so every node gets 1 TOhm to ground.
     puts $channel ".options method=gear rshunt=1e12"
@@ -163,7 +161,8 @@ proc sintrim::model::preamp_run {sessionVariable bias folder} {
     Run session op
     set pre [Value session v(p_pre)]
     set result [dict create pre_rest $pre in_rest [Value session v(p_in)] \
-        cinj [Value session {@c.xcinjcopy.c1[capacitance]}]]
+        cinj [sintrim::channel::injection_capacitance session vpinj p_inj vpholdin \
+            {cpholdin cpholdpre}]]
     Run session "alter vpref dc = [expr {$pre + 0.006}]"
 
     # output noise first; a save list would void the noise run
@@ -624,7 +623,7 @@ proc sintrim::model::fit_disc {osdi temperature block step folder} {
 }
 
 # Deck of the model channel in its testbench, on the kit's header for Cinj and
-# the flip-flops
+# the flip-flops; the model's INJ reaches IN through the drawn MIM alone
 proc sintrim::model::channel_model_deck {path osdi header netlist preamp disc} {
     variable root
     set channel [open $netlist r]
@@ -637,7 +636,6 @@ proc sintrim::model::channel_model_deck {path osdi header netlist preamp disc} {
     puts $channel ".include \"[file join $root benches model_env.spice]\""
     puts $channel ".include \"[file join $root model sintrim_channel_model.spice]\""
     puts $channel "XCINJ in inj sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
-    puts $channel "XCINJCOPY 0 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
     puts $channel ".model sintrim_preamp_fit sintrim_preamp_model [ModelText $preamp]"
     puts $channel ".model sintrim_disc_fit sintrim_disc_model [ModelText $disc]"
     puts $channel ".options method=gear rshunt=1e12"
@@ -654,10 +652,10 @@ proc sintrim::model::channel_model_deck {path osdi header netlist preamp disc} {
 proc sintrim::model::set_threshold {sessionVariable pre} {
     upvar 1 $sessionVariable session
     variable injectAt
-    Run session op
-    set vdd [Value session v(vdda_source)]
-    set cinj [Value session {@c.xcinjcopy.c1[capacitance]}]
-    set rest [Value session v($pre)]
+    set rest [sintrim::channel::rest session $pre]
+    set vdd [dict get $rest vdd]
+    set cinj [dict get $rest cinj]
+    set rest [dict get $rest pre]
     set high [expr {$rest + 0.03}]
     set low [expr {$rest - 0.015}]
     Run session "alter @vinj\[pulse\] = \[ 0.9 0.9 $injectAt 2n 2n 1 2 \]"

@@ -95,17 +95,6 @@ test mim-1.2 {sizes in the extractor's scale and continued lines} -body {
     injection_mim ".subckt sintrim_preamp IN INJ\nX0 IN INJ sky130_fd_pr__cap_mim_m3_1\n+ l=2100000u w=4200000u\n.ends"
 } -match near -result {{4.2 2.1} 1e-9}
 
-test mim-1.3 {the preamplifier's own MIM is the size the plain decks copy} -body {
-    set channel [open [file join [file dirname $here] spice sintrim_preamp.spice] r]
-    set preamp [read $channel]
-    close $channel
-    set channel [open [file join [file dirname $here] benches set_threshold.spice] r]
-    set copy [read $channel]
-    close $channel
-    regexp {XCINJCOPY\s+0\s+0\s+\S+\s+w=(\S+)\s+l=(\S+)} $copy -> width length
-    expr {[injection_mim $preamp] eq [list $width $length]}
-} -result 1
-
 test mim-2.1 {no MIM between IN and INJ is an error} -body {
     injection_mim ".subckt sintrim_preamp IN INJ OUT\nXCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n.ends"
 } -returnCodes error -match glob -result {*found 0*}
@@ -117,6 +106,64 @@ test mim-2.2 {two of them is an error} -body {
 test mim-2.3 {a garbled size is an error} -body {
     injection_mim ".subckt sintrim_preamp IN INJ\nXA IN INJ sky130_fd_pr__cap_mim_m3_1 w=two l=1\n.ends"
 } -returnCodes error -match glob -result {*unreadable size*}
+
+# Injection capacitance
+
+# Deck of the known injection network with the channel bench's holds, less the
+# lines that match one pattern
+proc NetworkDeck {parameters {without {}}} {
+    global here
+    set root [file dirname $here]
+    set channel [open [file join $root benches channel_env.spice] r]
+    set environment [read $channel]
+    close $channel
+    set holds [regexp -all -inline -line {^[CV]HOLD\S+ .*$} $environment]
+    if {[llength $holds] != 4} {
+        error "channel_env.spice holds [llength $holds] hold elements, not 4"
+    }
+    set path [file join [temporaryDirectory] injection_network_[pid].cir]
+    set channel [open $path w]
+    puts $channel "known injection network"
+    puts $channel ".include \"[file join $root tests cases injection_network.spice]\""
+    puts $channel ".param $parameters"
+    foreach line $holds {
+        if {$without eq "" || ![string match $without $line]} {
+            puts $channel $line
+        }
+    }
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+proc NetworkCapacitance {parameters {without {}}} {
+    set path [NetworkDeck $parameters $without]
+    puts "injection network with $parameters"
+    set session [sintrim::session::start $path]
+    set status [catch {injection_capacitance session} result]
+    sintrim::session::stop session
+    file delete $path
+    if {$status} {
+        error $result
+    }
+    expr {$result * 1e15}
+}
+
+test injection-1.1 {the MIM and the wiring beside it count, the coupling to PRE does not} -body {
+    NetworkCapacitance "cmain=10f cwire=0.8f"
+} -match near -result {10.8 0.02}
+
+test injection-1.2 {a MIM twice as large reads twice as large} -body {
+    NetworkCapacitance "cmain=20f cwire=0.8f"
+} -match near -result {20.8 0.02}
+
+test injection-2.1 {no hold source on IN is an error} -body {
+    NetworkCapacitance "cmain=10f cwire=0.8f" "VHOLDIN *"
+} -returnCodes error -match glob -result {*vholdin*}
+
+test injection-2.2 {INJ coupled to PRE alone is an error} -body {
+    NetworkCapacitance "cmain=1e-21 cwire=1e-21"
+} -returnCodes error -match glob -result {*no capacitance*}
 
 # DC thresholds from the trip at one code
 

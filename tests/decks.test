@@ -74,6 +74,35 @@ proc Run {title lines} {
 set pwd [pwd]
 cd $scratch
 
+# Injection capacitance
+
+# The bench's holds and its AC run on a network of known capacitances, less the
+# hold lines that match one pattern
+proc InjectionRun {parameters {without {}}} {
+    set holds {}
+    foreach line [Lines channel_env.spice "CHOLDIN" "VHOLDPRE"] {
+        if {$without eq "" || ![string match $without $line]} {
+            lappend holds $line
+        }
+    }
+    set network [file join [file dirname $::here] tests cases injection_network.spice]
+    set lines [concat [list ".include \"$network\"" ".param $parameters"] $holds \
+        [Lines injection_capacitance.spice ".control" ".endc"]]
+    Run "injection capacitance of a known network" $lines
+}
+
+test cinj-1.1 {the MIM and the wiring beside it count, the coupling to PRE does not} -body {
+    dict get [InjectionRun "cmain=10f cwire=0.8f"] cinj_ff
+} -match near -result {10.8 0.02}
+
+test cinj-1.2 {a MIM twice as large reads twice as large} -body {
+    dict get [InjectionRun "cmain=20f cwire=0.8f"] cinj_ff
+} -match near -result {20.8 0.02}
+
+test cinj-2.1 {without the hold source on IN the deck gives no Cinj} -body {
+    dict exists [InjectionRun "cmain=10f cwire=0.8f" "VHOLDIN *"] cinj_ff
+} -result 0
+
 # Peaking time in the threshold setting
 
 # PRE as a sum of humps A*(t/tau)*exp(1-t/tau) from the edge at 100 ns, each
