@@ -1,7 +1,7 @@
 sintrim bias copies against their ratios
 * The bias block alone, each output into the input device of the block it
 * feeds (sizes as in the preamplifier, discriminator and trim DAC).
-.param iref=0.2u itrim=9.6n
+.param iref=0.5u itrim=9.6n
 
 * supplies
 VDDA vdda_source 0 {vdd}
@@ -38,13 +38,13 @@ let disc_na = abs(i(vmdisc)) * 1e9
 let cas_na = abs(i(vmcas)) * 1e9
 let krum_na = abs(i(vmkrum)) * 1e9
 let dac_na = abs(i(vmdac)) * 1e9
-let iref_na = 200
+let iref_na = 500
 let itrim_na = 9.6
-let ratio_in = in_na / (0.5 * iref_na)
-let ratio_disc = disc_na / (0.5 * iref_na)
-let ratio_cas = cas_na / (0.25 * iref_na)
-* Ikrum is IREF x 1/4 x 4/5 x 2/5
-let ratio_krum = krum_na / (iref_na / 12.5)
+let ratio_in = in_na / (0.2 * iref_na)
+let ratio_disc = disc_na / (0.2 * iref_na)
+let ratio_cas = cas_na / (0.1 * iref_na)
+* Ikrum is IREF x 1/10 x 4/5 x 2/5
+let ratio_krum = krum_na / (iref_na / 31.25)
 let ratio_dac = dac_na / itrim_na
 let errors = vector(5)
 let errors[0] = abs(ratio_in - 1) * 100

@@ -3,7 +3,7 @@
 * loaded by its next stage. The model bench sets the bias lines of the preamp,
 * discriminator and trim DAC benches to what the bias bench delivers.
 .lib supplies
-.param iref=0.2u itrim=9.6n ib_in=100n ib_cas=50n ib_krum=16n ib_disc=100n ib_dac=9.6n
+.param iref=0.5u itrim=9.6n ib_in=100n ib_cas=50n ib_krum=16n ib_disc=100n ib_dac=9.6n
 .param vbl=0.5 ref_pre=0.51 ref_disc=0.51 vth=0.72
 
 * supplies

@@ -1,5 +1,5 @@
 * sintrim testbench supplies and chip-wide references
-.param iref=0.2u itrim=9.6n vth=0.72
+.param iref=0.5u itrim=9.6n vth=0.72
 
 * supplies; benches alter the PWL to ramp them
 VDDA vdda_source 0 pwl(0 {vdd} 1 {vdd})

@@ -197,16 +197,16 @@ via2 $x_pdac $t_pdac_n
 # 50 nA stacks
 # Each output pair sits symmetric about the row centre among the IREF
 # masters (R), and its middle nodes are joined in metal2 under the row.
-# Slots marked - stay empty.
 puts "placing the 50 nA stacks"
 proc row_x {k} { return [expr {4.9 + 4.9 * $k}] }
-set nb_kinds {- R - F - R -}
-set na_kinds {- I R D D R I -}
+set nb_kinds {R R R F R R R}
+set na_kinds {R I R D D R I R}
 set index 0
 foreach kind $nb_kinds k {0 1 2 3 4 5 6} {
-    switch $kind {
-        R { stack_50n iref[incr index] [row_x $k] $y_nb 1 }
-        F { stack_50n feed [row_x $k] $y_nb 1 $t_pbias }
+    if {$kind eq "R"} {
+        stack_50n iref[incr index] [row_x $k] $y_nb 1
+    } else {
+        stack_50n feed [row_x $k] $y_nb 1 $t_pbias
     }
 }
 set links {}

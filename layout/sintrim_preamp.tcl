@@ -219,36 +219,27 @@ proc resistor {row face name x y net_a net_b ring args} {
     return [lindex [dict get $geo bbox] 2]
 }
 
-# Draw a MIM capacitor; both plates come out to stubs on the side that the row faces
+# Draw a MIM capacitor; both plates come down to stubs below it
 # The bottom plate leaves on a metal3 tab at its right, the top plate on a
-# metal4 tab at its left, dropped to metal2 beyond the plate.
+# metal4 tab at its left, dropped to metal2 below the plate.
 proc mim {row face name x y top bottom args} {
-    set geo [place $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$face > 0 ? $y : $y + 1.9}] {*}$args]
+    set geo [place $name sky130_fd_pr__cap_mim_m3_1 $x [expr {$y + 1.9}] {*}$args]
     set plate [extent $geo metal3]
     set cap [extent $geo mimcap]
-    set y_stub [expr {[face_y $cap $face] + $face * 1.75}]
+    set y_stub [expr {[lindex $cap 1] - 1.75}]
     set x_bottom [expr {[lindex $plate 2] - 0.3}]
-    set y_edge [face_y $plate $face]
-    rect metal3 [expr {$x_bottom - 0.3}] [expr {min($y_stub - 0.25, $y_edge)}] \
-        [expr {$x_bottom + 0.3}] [expr {max($y_stub + 0.25, $y_edge)}]
+    rect metal3 [expr {$x_bottom - 0.3}] [expr {$y_stub - 0.25}] [expr {$x_bottom + 0.3}] [lindex $plate 1]
     via2 $x_bottom $y_stub
     stub $row $bottom $x_bottom $y_stub
 
     # the top plate's landing keeps 1.34 um of metal3 clearance from the MIM
     set contact [extent $geo mimcapcontact]
     set x_top [expr {[lindex $contact 0] + 0.4}]
-    set y_contact [expr {[face_y $contact $face] - $face * 0.2}]
-    rect metal4 [expr {$x_top - 0.165}] [expr {min($y_stub, $y_contact)}] \
-        [expr {$x_top + 0.165}] [expr {max($y_stub, $y_contact)}]
-    rect metal3 [expr {$x_top - 0.3}] [expr {$y_stub - ($face > 0 ? 0.2 : 0.25)}] \
-        [expr {$x_top + 0.3}] [expr {$y_stub + ($face > 0 ? 0.25 : 0.2)}]
+    rect metal4 [expr {$x_top - 0.165}] $y_stub [expr {$x_top + 0.165}] [expr {[lindex $contact 1] + 0.2}]
+    rect metal3 [expr {$x_top - 0.3}] [expr {$y_stub - 0.25}] [expr {$x_top + 0.3}] [expr {$y_stub + 0.2}]
     via3 $x_top $y_stub
     via2 $x_top $y_stub
     stub $row $top $x_top $y_stub
-
-    # a row facing up reaches past the cap to its landings
-    global mim_reach
-    set mim_reach [expr {$y_stub + 0.3}]
     return [lindex [dict get $geo bbox] 2]
 }
 
@@ -308,7 +299,7 @@ set rows {
         {mos xsuk nfet_01v8 VSSA KD SUZ VSSA {w 0.42 l 1 nf 1}}
     }}
     {1 {
-        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 9}}
+        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 7}}
         {mos xm2d pfet_01v8 VDDA IB_IN IB_IN VDDA {w 1 l 8 nf 1}}
         {mos xm1 nfet_01v8 ND VSSA AMPIN VSSA {w 5 l 0.3 nf 4}}
         {mos xm3 pfet_01v8 OUT FOLD VCASP VDDA {w 4 l 0.15 nf 1}}
@@ -329,13 +320,12 @@ set rows {
         {mos xos2 pfet_01v8 OVA OVX IB_KRUM VDDA {w 1 l 8 nf 1}}
         {mos xod nfet_01v8 VSSA OVY KS VSSA {w 0.42 l 1 nf 1}}
         {mos xox pfet_01v8 OVX KD OVY VDDA {w 0.42 l 0.5 nf 1}}
-        {mim xcl OUT VSSA {w 2 l 2}}
     }}
     {-1 {
         {mim xcf IN OUT {w 3 l 3}}
         {mim xci IN INJ {w 2.1 l 2.1}}
         {mos xmpc pfet_01v8 LC IN VSSA LC {w 0.42 l 1 nf 1}}
-        {mim xcks KS OUT {w 2 l 2}}
+        {mim xcl OUT VSSA {w 2 l 2}}
         {mim xsuc SUY VSSA {w 4 l 4}}
         {mos xccp pfet_01v8 VDDA VDDA VCASP VDDA {w 4 l 8 nf 2}}
     }}
@@ -483,7 +473,6 @@ foreach item $sequence {
         set bb [select bbox]
         select clear
         set top [expr {max($top, [lindex $bb 3])}]
-        if {$kind eq "mim" && $face > 0} { set top [expr {max($top, $mim_reach)}] }
         set x [expr {max($right, [lindex $bb 2]) + $gap}]
     }
     puts [format "  row %d: %.2f um wide, %.2f um tall" $r [expr {$x - $gap}] [expr {$top - $y}]]

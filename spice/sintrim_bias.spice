@@ -25,13 +25,18 @@ XP D G VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .subckt sintrim_bias IREF ITRIM VBL IB_IN IB_CAS IB_KRUM IB_DISC IB_DAC VDDA VSSA
 
-* mirror IREF, 4 x 50 nA
-* VBL is the gate of this stack. IREF is exact, so only these four lower devices set its
-* mismatch. Four rather than ten save 0.3 uA for the preamplifier's input device.
+* mirror IREF, 10 x 50 nA
+* VBL is the gate of this stack. IREF is exact, so only these ten lower devices set its mismatch.
 XREF0 IREF VBL IREF VBL VSSA sintrim_bias_unitn
 XREF1 IREF VBL IREF VBL VSSA sintrim_bias_unitn
 XREF2 IREF VBL IREF VBL VSSA sintrim_bias_unitn
 XREF3 IREF VBL IREF VBL VSSA sintrim_bias_unitn
+XREF4 IREF VBL IREF VBL VSSA sintrim_bias_unitn
+XREF5 IREF VBL IREF VBL VSSA sintrim_bias_unitn
+XREF6 IREF VBL IREF VBL VSSA sintrim_bias_unitn
+XREF7 IREF VBL IREF VBL VSSA sintrim_bias_unitn
+XREF8 IREF VBL IREF VBL VSSA sintrim_bias_unitn
+XREF9 IREF VBL IREF VBL VSSA sintrim_bias_unitn
 
 * filter VBL
 * MIM to VSSA, bottom plate on VSSA so it adds no parasitic to VBL
@@ -75,7 +80,7 @@ XKM2 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 XKM3 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 XKM4 KCAS KGATE KCAS KGATE VSSA sintrim_bias_unitk
 
-* sink Ikrum, two 8 nA units (IREF x 1/4 x 4/5 x 2/5)
+* sink Ikrum, two 8 nA units (IREF x 1/10 x 4/5 x 2/5)
 * 16 nA puts ToT at 16000 e- near 0.6 us on the extracted channel, the low end of the
 * plan's 0.6 to 0.8 us, so that an Ikrum twice its value falls below 0.4 us (R25)
 XKRUM0 IB_KRUM KGATE KCAS KRUM0_M VSSA sintrim_bias_unitk
