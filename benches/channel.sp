@@ -2,10 +2,10 @@ sintrim whole channel into the ToT register and the hit latch
 .include benches/channel_env.spice
 .include benches/set_threshold.spice
 
-* Gear integration: the trapezoidal rule rang point to point on the flip-flops'
-* small output nodes and lost the hit latch's state at OUT's slow fall
-* (note "Hit latch lost to integration ringing")
-.options method=gear
+* Gear integration and a tight truncation error: the trapezoidal rule rang point
+* to point on the flip-flops' small output nodes, and at trtol 7 the latch still
+* lost its state at OUT's fall at ff_hot (note "Hit latch lost to integration ringing")
+.options method=gear trtol=1
 .control
 
 * inject each charge from rest, with the clock running
