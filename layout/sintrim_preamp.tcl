@@ -299,7 +299,7 @@ set rows {
         {mos xsuk nfet_01v8 VSSA KD SUZ VSSA {w 0.42 l 1 nf 1}}
     }}
     {1 {
-        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 8}}
+        {mos xm2 pfet_01v8 VDDA FOLD FOLDG VDDA {w 1 l 8 nf 3 m 7}}
         {mos xm2d pfet_01v8 VDDA IB_IN IB_IN VDDA {w 1 l 8 nf 1}}
         {mos xm1 nfet_01v8 ND VSSA AMPIN VSSA {w 5 l 0.3 nf 4}}
         {mos xm3 pfet_01v8 OUT FOLD VCASP VDDA {w 4 l 0.15 nf 1}}

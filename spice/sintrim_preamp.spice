@@ -11,14 +11,13 @@ XM1 ND AMPIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=1.45 as=2.9 pd
 * leaves the input device some 0.2 V.
 XMNC FOLD CASG ND VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
 
-* fold source, 24 fingers of the IB_IN diode's unit
+* fold source, 21 fingers of the IB_IN diode's unit
 * the kit's models are binned, so mirror ratios count unit fingers, never widths
 * L 8 um puts the fold source nearer strong inversion, so less of its noise reaches FOLD
-* 24: each 0.3 uA more in the input device speeds the rise and raises the pulsed gain
-* against the Krummenacher path's noise, but shortens ToT at small charge; 27 took the
-* ToT linearity 12 % further from its line (note "ENC counted in delivered charge")
+* 21 rather than 18: the input device's extra 0.3 uA speeds the rise by a fifth, which
+* cuts both the input noise and the ballistic loss at 16 nA of Ikrum (note "Ikrum re-centred")
 XM2D IB_IN IB_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=8 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
+XM2 FOLD FOLDG VDDA VDDA sky130_fd_pr__pfet_01v8 w=21 l=8 nf=21 ad=3.045 as=3.335 pd=27.06 ps=29.67
 
 * filter the fold source's gate
 * The mirror multiplies the IB_IN line's noise by 21, and it would dominate the noise at PRE.
