@@ -3,8 +3,9 @@
 package require Tcl 8.6
 
 set config benches/crossings.toml
-set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc tt_high_rc tt_low_rc}
-set benches {stability tot walk startup supply}
+set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc tt_high_rc tt_low_rc
+    tt_hot ss_hot_low_supply}
+set benches {stability noise tot walk startup supply}
 set workers 2
 set report doc/crossings.rst
 
