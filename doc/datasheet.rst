@@ -8,19 +8,18 @@ trailing edge falls at a constant current. A continuous-time discriminator
 compares PRE with a local reference REF, and OUT is high while PRE is above
 it, so the time over threshold (ToT) at OUT measures the charge. A 4-bit
 current DAC moves REF pixel by pixel, which brings the threshold dispersion
-at 1000 e- from 415 to 531 e- rms to 48 to 54 e- rms. OUT drives a ToT
+at 1000 e- from 364 to 479 e- rms to 44 to 49 e- rms. OUT drives a ToT
 register and a hit latch of ``sky130_fd_sc_hd`` flip-flops, and a trim
 controller in SystemVerilog can search each pixel's code on the chip.
 
-The curves, the trim settings and the step come from the CI run of commit
-c3c3783 on a clean clone, and the README's results table gives that run's
-rows. Unless a section says otherwise, its other figures come from the CI run
-of commit 246b930, before the cascoded input device, the 48 um2
-discriminator pair, the doubled leakage mirror and the 128 e- step, and were
-not rerun for this page. Both runs ran ``signoff run`` on every
-configuration with fixed mismatch seeds 1 to 30. The four analog blocks are
-simulated as extracted from their layouts. The channel wrapper, its estimated
-wire loads between blocks and the two flip-flops are netlists.
+The settings and the figures of this page come from ``signoff sim`` runs of
+each bench at each corner on commit bf58692, with fixed mismatch seeds 1 to
+30, and the README's results table gives the same runs' rows. The curves
+come from the CI run of commit c3c3783 of the same circuit, whose charges
+were counted through the drawn MIM alone, about 9 % below the charge that
+reaches IN (see "Charge convention"). The four analog blocks are simulated
+as extracted from their layouts. The channel wrapper, its estimated wire
+loads between blocks and the two flip-flops are netlists.
 
 Ports
 -----
@@ -38,8 +37,8 @@ Ports
        here. Keep every wire that follows a supply away from it.
    * - INJ
      - analog in
-     - Test injection through the on-pixel Cinj of about 10 fF. A negative
-       step of ΔV injects ΔV·Cinj of electrons. Rests at 0.9 V.
+     - Test injection through the on-pixel Cinj, about 11 fF with its wiring.
+       A negative step of ΔV injects ΔV·Cinj of electrons. Rests at 0.9 V.
    * - VTH
      - analog in
      - Chip-wide threshold voltage. Draws a constant current at every code
@@ -91,11 +90,17 @@ capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors).
 Charge convention
 -----------------
 
-A charge in electrons is always the charge delivered through the pixel's own
-Cinj at that corner and sample, with Cinj read from the same run. Cinj is a
-small MIM and is 10.1 fF at tt, 12.3 fF at ss_cold and 8.3 fF at ff_hot in
-the extracted layout. A charge quoted as 10 fF times the step would be off by
-up to 23 %, and every threshold, ENC and dispersion in electrons with it.
+A charge in electrons is always the charge delivered into IN, as a sensor
+delivers it. For a step on INJ it is the step times Cinj, the whole
+capacitance from INJ into IN of the extracted layout at that corner and
+sample, which every bench reads in its own run from an AC run at 1 MHz with
+IN and PRE held at AC ground. Cinj is 11.0 fF at tt, 13.2 fF at ss_cold and
+9.2 fF at ff_hot (noise bench): the 2.1 by 2.1 um injection MIM gives 10.1,
+12.3 and 8.3 fF of it, and the wiring beside it the rest. A step so counted
+gives the same pulsed gain as an ideal current pulse into IN within
+0.25 %. A charge quoted as the MIM alone times the step would be 7 to 10 %
+low, and a charge quoted as 10 fF times the step off by up to 24 %, and
+every threshold, ENC and dispersion in electrons with it.
 
 Settings
 --------
@@ -108,7 +113,7 @@ pixels:
 2. Set VTH so that the nominal pixel's pulsed threshold at 1000 e- lies
    half a step above code 8, between codes 7 and 8.
 
-The settings that the trim bench finds in the CI run of commit c3c3783 are these.
+The settings that the trim bench finds are these.
 
 .. list-table::
    :header-rows: 1
@@ -118,21 +123,21 @@ The settings that the trim bench finds in the CI run of commit c3c3783 are these
      - ss_cold
      - ff_hot
    * - ITRIM (nA)
-     - 8.719
-     - 7.174
-     - 10.87
+     - 8.016
+     - 6.681
+     - 9.825
    * - VTH (V)
-     - 0.5161
-     - 0.5781
-     - 0.4583
+     - 0.5151
+     - 0.5773
+     - 0.4568
    * - Pulsed gain at PRE, 30 samples (uV/e-)
-     - 6.82 to 7.21
-     - 5.98 to 6.31
-     - 7.75 to 8.19
+     - 6.28 to 6.60
+     - 5.58 to 5.86
+     - 7.01 to 7.38
    * - Step of one code, 30 samples (e-)
      - 108 to 146
-     - 107 to 151
-     - 108 to 142
+     - 107 to 152
+     - 109 to 142
 
 A fixed ITRIM does not serve, because the step would then follow the resistor
 corner and Cf and would range from 0.75 to 1.29 times its value over the
@@ -145,8 +150,8 @@ Each channel draws 0.149 uA from VTH at every code (power bench, tt), because
 unused DAC units are steered to VTH. Along a column fed from one end, the
 drop at the far end grows with the square of the column's length. For a drop
 under one step, the line resistance per pixel must stay below
-2·V_step/(I·N·(N+1)), where V_step is one step in volts (0.89 mV at ss_cold,
-the smallest, from 128 e- at 6.14 uV/e- in the CI run of commit c3c3783), I is the current per channel and
+2·V_step/(I·N·(N+1)), where V_step is one step in volts (0.73 mV at ss_cold,
+the smallest, from 128 e- at 5.74 uV/e-), I is the current per channel and
 N is the number of pixels on the line.
 
 .. list-table::
@@ -156,17 +161,17 @@ N is the number of pixels on the line.
      - Line resistance per pixel
      - Whole line
    * - 64
-     - 2.9 Ohm
-     - 183 Ohm
+     - 2.4 Ohm
+     - 152 Ohm
    * - 128
-     - 0.72 Ohm
-     - 92 Ohm
+     - 0.60 Ohm
+     - 76 Ohm
    * - 256
-     - 0.18 Ohm
-     - 46 Ohm
+     - 0.15 Ohm
+     - 38 Ohm
    * - 400
-     - 0.074 Ohm
-     - 30 Ohm
+     - 0.061 Ohm
+     - 25 Ohm
 
 A line fed from both ends carries a quarter of that drop.
 
@@ -180,13 +185,14 @@ dispersion rows judge, chooses the code from DC trip points:
    charge) and its DAC step, which give its DC threshold at every code.
 2. Take the code whose DC threshold lies nearest the DC target, which is the
    DC threshold at which the nominal pixel's pulsed threshold is 1000 e-
-   (856, 838 and 869 e- at tt, ss_cold and ff_hot).
+   (838, 813 and 838 e- at tt, ss_cold and ff_hot).
 
-A trimmed pixel's pulsed threshold lies 91 to 166 e- above its DC threshold,
-the same for every pixel up to a random part. Of the 90 samples in the CI
-run, codes 1 to 13 were chosen, none at 0 or 15. One sample at tt and at
-ff_hot, and two at ss_cold, fire at rest at code 8. They are found with holes
-instead of electrons and trimmed like the others.
+A trimmed pixel's pulsed threshold lies 106 to 178 e- above its DC
+threshold, the same for every pixel up to a random part, and below the
+mismatch-free channel's 163 to 188 e-. Of the 90 samples, codes 0 to 12 were
+chosen, one at code 0 at tt and one at ss_cold. One sample at tt and at
+ff_hot, and three at ss_cold, fire at rest at code 8. They are found with
+holes instead of electrons and trimmed like the others.
 
 On the chip, ``rtl/sintrim_trim_sar.sv`` searches the code by successive
 approximation from the MSB down, with one injection of the 1000 e- target a
@@ -195,7 +201,7 @@ takes 12.7 us at 40 MHz. Its ports and timing are in the trim controller's
 guide (``doc/logic.rst``). It lands on the highest code whose pulsed threshold
 is at or above 1000 e-, so it can differ by one code from the DC choice,
 which takes the nearest one. Note that each bit is decided on one injection,
-and that ENC (175 to 189 e-) is larger than one step. A pixel whose threshold
+and that ENC (186 to 207 e-) is larger than one step. A pixel whose threshold
 lies within about one ENC of the target therefore decides at random in
 silicon, and its code can land one or two steps off. The transient benches
 have no device noise, so the figures below do not show this.
@@ -220,51 +226,51 @@ but their blocks are extracted as in every other row.
      - Status
    * - Threshold dispersion after trim at 1000 e-, 30 samples (e- rms)
      - at most 60
-     - 51.5
-     - 54.2
-     - 48.0
+     - 44.3
+     - 48.9
+     - 43.5
      - extracted
      - met
    * - Threshold dispersion before trim, 30 samples (e- rms)
      - printed
-     - 466
-     - 531
-     - 415
+     - 411
+     - 479
+     - 364
      - extracted
      - printed
    * - ENC at 100 fF (e- rms)
      - at most 200
-     - 183.1
-     - 174.7
-     - 188.9
+     - 197.7
+     - 186.3
+     - 207.4
      - extracted
-     - met
+     - missed
    * - ToT at 16000 e- (us)
      - 0.4 to 1.0
-     - 0.622
-     - 0.621
-     - 0.626
+     - 0.634
+     - 0.654
+     - 0.618
      - extracted
      - met
    * - Threshold shift, 0 to 2 pA at 70 C (e-)
      - at most 30
-     - 1.8
+     - 0.6
      - 1.8
      - 2.9
      - extracted
      - met
    * - Preamplifier phase margin (deg)
      - at least 55
-     - 70.0
-     - 70.0
-     - 70.7
+     - 60.7
+     - 61.8
+     - 59.8
      - extracted
      - met
    * - Settling after a supply ramp (us)
      - at most 100
-     - 84.7
-     - 82.6
-     - 85.2
+     - 73.5
+     - 72.8
+     - 74.0
      - extracted
      - met
    * - Power, idle (uW)
@@ -297,30 +303,30 @@ but their blocks are extracted as in every other row.
      - met
    * - Model against transistors, ToT at 2000 to 16000 e- (%)
      - at most 5
-     - 3.19
-     - 3.53
-     - 1.89
+     - 3.16
+     - 4.37
+     - 3.05
      - model and extracted
      - met
    * - ToT at 16000 e- on the model (us)
      - 0.4 to 1.0
-     - 0.622
-     - 0.624
-     - 0.626
+     - 0.639
+     - 0.659
+     - 0.620
      - model
      - met
    * - Time walk, 3000 against 16000 e- (ns)
      - at most 25 (stretch)
-     - 45.4
-     - 43.7
-     - 47.9
+     - 44.7
+     - 43.3
+     - 47.4
      - extracted
      - missed
    * - ToT linearity, 2000 to 16000 e- (%)
      - at most 5 (stretch)
-     - 13.3
-     - 12.6
-     - 13.8
+     - 15.1
+     - 14.8
+     - 14.5
      - model
      - missed
    * - Trim controller bench failures, 40 pixels
@@ -352,25 +358,28 @@ but their blocks are extracted as in every other row.
      - routed netlist
      - met
 
-The trim controller's figures at ss_cold and ff_hot come from
-``signoff sim signoff/sintrim.toml sar --samples 5`` on the tree of commit
-246b930 with the project's row for those corners added. At every corner the
-five samples gave codes 0 or 1 LSB from the DC choice. The controller's slack is the worst of the slow
+The logic's rows come from the CI run of commit c3c3783, since the logic
+and its flow are unchanged. At every corner the trim controller's five
+samples gave codes 0 or 1 LSB from the DC choice. ENC misses at ff_hot (note
+"ENC counted in delivered charge"), and is 200.3, 188.6 and 210.3 e- on the
+assembly's flat extraction (the noise bench on that netlist, outside CI).
+The controller's slack is the worst of the slow
 (``ss_n40C_1v60``) and fast (``ff_n40C_1v95``) Liberty corners. ToT is
 logarithmic below about 70 mV above the baseline, because the Krummenacher
 discharge is exponential there, which is why the linearity row is missed on
-the transistors as well (13.8 % at tt).
+the transistors as well (15.7 % at tt, from the transistors' ToT in the
+model bench).
 
 Confidence of the dispersion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A sigma from 30 samples scatters by about 13 % (one standard deviation). A
 pixel population with a true dispersion of 49.5 e- or less keeps its 30-sample
-figure under 60 e- in 95 % of draws. The measured figures are 51.5, 54.2 and
-48.0 e-, so the limit holds with that confidence at ff_hot and not yet at tt
-and ss_cold. From the chi-square distribution with 29 degrees of freedom, the
-one-sided 95 % upper bound of the true dispersion is 1.28 times each figure:
-65.9, 69.4 and 61.4 e-.
+figure under 60 e- in 95 % of draws. The measured figures are 44.3, 48.9 and
+43.5 e-, so the limit holds with that confidence at every corner. From the
+chi-square distribution with 29 degrees of freedom, the one-sided 95 % upper
+bound of the true dispersion is 1.28 times each figure: 56.7, 62.6 and
+55.7 e-.
 
 Time over threshold
 -------------------
@@ -380,13 +389,13 @@ above about 8000 e-. A ToT register at 40 MHz counts it in 25 ns steps.
 
 .. image:: datasheet_tot.png
 
-The model's ToT lies within 3.6 % of the transistors' at every charge and
-corner (model bench, CI run).
+The model's ToT lies within 4.4 % of the transistors' at every charge and
+corner (model bench).
 
 Trailing delay
 ~~~~~~~~~~~~~~
 
-OUT falls 64.2, 76.1 and 51.3 ns after PRE falls through REF at 16000 e-
+OUT falls 68.5, 81.8 and 54.3 ns after PRE falls through REF at 16000 e-
 (tot bench), which lengthens ToT by that much. The delay is counted in the
 ToT figures above.
 
@@ -407,9 +416,9 @@ Overload recovery
 -----------------
 
 After a hit of 100 ke- delivered by the sensor in 5 ns, OUT stays high for
-about 2.0 us, and PRE undershoots its rest by 78 to 109 mV. A 1500 e- hit at
-the 1000 e- threshold is seen again 4.0 us (tt), 7.5 us (ss_cold) and
-4.25 us (ff_hot) after OUT falls, to 0.25 us (overload bench).
+about 2.0 us, and PRE undershoots its rest by 108 to 165 mV. A 1500 e- hit
+at the 1000 e- threshold is seen again 3.25 us (tt), 3.0 us (ss_cold) and
+3.5 us (ff_hot) after OUT falls, to 0.25 us (overload bench).
 
 Model and macro-pixel
 ---------------------
@@ -441,24 +450,24 @@ before and after trim are bisected on the model. Run it with:
      - ss_cold
      - ff_hot
    * - Dispersion before trim (e- rms)
-     - 419.6
-     - 467.8
-     - 381.4
+     - 357.0
+     - 466.2
+     - 307.1
    * - Dispersion after trim (e- rms)
-     - 45.2
-     - 38.4
-     - 48.2
+     - 42.7
+     - 42.7
+     - 36.8
    * - Codes unlike the transistors' DC choice
-     - 0
-     - 0
      - 2
+     - 1
+     - 0
 
 These are 16 pixels, so their sigma scatters by about 18 %.
 
 Layout
 ------
 
-The channel is 50.0 um wide and 314.3 um high (15716 um2, CI run of commit c3c3783), 6.3 pixels of
+The channel is 50.0 um wide and 314.3 um high (15716 um2, ``make layout`` on commit bf58692), 6.3 pixels of
 50 by 50 um, and is DRC and LVS clean in its own configuration. The layout
 guide gives each block.
 

@@ -9,9 +9,9 @@ Signal path
 
 A hit brings electrons to IN. The preamplifier's input device is an NMOS of
 20 um by 0.3 um at 1.8 uA in weak inversion, folded into a PMOS cascode, so
-PRE rises by about 6 to 7.5 uV per electron over the corners (the pulsed gain
-that the benches take near the threshold; trim bench, sign-off run of commit
-a462d59, extracted blocks).
+PRE rises by about 5.6 to 7.4 uV per electron delivered into IN over the
+corners (the pulsed gain that the benches take near the threshold; trim
+bench, ``signoff sim`` on commit bf58692, extracted blocks).
 PRE rests at VBL, which the bias block makes from the IREF mirror's own gate
 (about 0.51 V at tt, 0.45 to 0.57 V over the corners).
 
@@ -38,9 +38,9 @@ gate is held by the two mirror devices' own gates, some 3 pF, so during a pulse 
 while the pair's IN side turns off, and PRE returns at about Ikrum/2 into Cf.
 At rest the copy supplies the sensor's leakage. While a large overload
 saturates the pair, a clamp feeds KD about Ikrum/2, so that the filter is not
-pushed. With the present 16 nA of Ikrum, a 1500 e- hit is seen again 4.0 to 7.5 us
-after OUT falls from a 100 ke- hit (overload bench, CI run of commit
-246b930, datasheet section "Overload recovery").
+pushed. With the present 16 nA of Ikrum, a 1500 e- hit is seen again 3.0 to 3.5 us
+after OUT falls from a 100 ke- hit (overload bench, ``signoff sim`` on
+commit bf58692, datasheet section "Overload recovery").
 
 Two things set the pair's size. Its offset counts fully in the threshold
 spread, and its channel charge couples PRE into IN through the common source.
@@ -142,8 +142,11 @@ Benches
 The plain decks share ``benches/sources.spice`` (the sensor, the injection
 step, the trim drivers, the clock and both flip-flops, with the supplies and
 references through their source impedances from ``benches/supplies.spice``)
-and ``benches/set_threshold.spice``. That file reads Cinj from a
-copy of the injection MIM at its drawn size, finds the DC trip at code 8 from
+and ``benches/set_threshold.spice``. That file reads Cinj as the whole
+capacitance from INJ into IN, the MIM and the wiring beside it, from an AC
+run at 1 MHz with IN and PRE held at AC ground
+(``benches/injection_capacitance.spice``; the Tcl benches do the same through
+``sintrim::channel::injection_capacitance``). It then finds the DC trip at code 8 from
 a falling ramp of VTH at 1 mV/us, measures the pulsed gain at 2000 e- with VTH
 8 mV above the trip, and puts the threshold 1000 e- above the trip. The gain
 is taken near the threshold because the discriminator's input pair loads PRE

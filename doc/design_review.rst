@@ -394,3 +394,11 @@ row are in the README's results table, from the sign-off run named there.
      - Belongs to the work on the trim controller under noise, not built
        here.
      - Listed in ``signoff/pending``.
+
+   * - R39
+     - Cinj read as the drawn MIM misses 0.8 fF of wiring, so ENC in
+       delivered charge reaches 207 e- at ff_hot.
+     - moderate
+     - Cinj is the whole INJ-to-IN capacitance. Three circuit attempts
+       were withdrawn.
+     - ``enc``, listed in ``signoff/pending``.

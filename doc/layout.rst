@@ -714,7 +714,8 @@ The DAC row holds the DNL to half an LSB, so that every step lies between
 IB_DISC, IB_CAS, IB_KRUM and IB_DAC, each loaded by the input device of the
 block that it feeds, with 0.2, 0.2, 0.1 and 1/31.25 times IREF and with
 ITRIM. The preamplifier row injects 2000 e- through the block's own Cinj,
-with ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
+counted as the whole capacitance from INJ to IN of its extraction, with
+ideal bias currents and 100 fF on IN. Q/Cf with the drawn 20.3 fF Cf is
 7.9 uV/e-. The discriminator row guards its drawn speed and was set from the
 measured layout, not from the walk budget. No row is run with mismatch, so
 each checks the drawn connections and the systematic errors, not the

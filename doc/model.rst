@@ -15,7 +15,10 @@ Preamplifier
 ------------
 
 Electrons arrive at IN through the testbench's own Cinj (the PDK's MIM at the
-netlist's size) beside the 100 fF sensor, as in the transistor benches. The
+netlist's size) beside the 100 fF sensor. The model has no wiring, so that MIM
+is its whole capacitance from INJ to IN, while the transistor benches read
+theirs, wiring included, in each run; both count the charge delivered into
+IN. The
 amplifier is a transconductance ``gm`` behind a folding pole ``tau_fold``,
 into PRE's capacitance ``cout``, with ``cf`` from IN to PRE and ``cin`` at IN:
 

@@ -38,9 +38,8 @@ signoff/sintrim.toml sar --corner ss_cold --samples 2``). ``xtrtol=3`` lost
 it as well. With ``trtol`` at 1 the latch held and the controller ended at
 code 9, one below the DC code 10. The sar bench therefore leaves ``trtol`` at
 1, and a sample takes 106 to 125 s of CPU against the 90 s of the plan
-(tt with 5 samples and ss_cold with 2). The channel bench still runs at
-``trtol`` 7 with Gear. It kept the latch at the corners of CI, but its margin
-against this loss has not been measured.
+(tt with 5 samples and ss_cold with 2). The channel bench ran at ``trtol`` 7
+with Gear until the loss below.
 
 Edge stepped over
 -----------------
@@ -56,3 +55,16 @@ fell between two points.
 Fix. The channel bench limits the step to 0.5 ns. On the same netlist at
 ff_hot it then gives no error (``signoff sim signoff/sintrim_channel.toml
 channel --corner ff_hot``, 85 s).
+
+Loss at OUT's fall at trtol 7
+-----------------------------
+
+With a 27-unit fold source and a capacitor from KS to PRE (commit d215b23,
+later withdrawn), the channel bench at ff_hot lost the hit latch at
+16000 e- on the extracted blocks (one error) and on the assembly's flat
+extraction (two errors): Q fell from 1.98 V to 0.04 V within one time step
+of 0.3 ns as OUT fell, although D is tied high. With ``trtol`` 1 the same
+netlists gave no error (``signoff sim signoff/sintrim.toml channel`` and
+``signoff sim signoff/sintrim_channel.toml channel --corner ff_hot`` on that
+tree). The channel bench now integrates at ``trtol`` 1 with Gear.
+

@@ -6,7 +6,7 @@ feedback turns the sensor charge into a pulse whose trailing edge falls at a
 constant current, a continuous-time discriminator gives time over threshold
 (ToT) at its output, and a 4-bit current DAC in the discriminator's reference
 branch trims each pixel's threshold. The trim brings the threshold dispersion
-at 1000 e- from about 330 to 450 e- rms to the specification's 60 e- rms or
+at 1000 e- from about 360 to 480 e- rms to the specification's 60 e- rms or
 less.
 
 ```
@@ -25,75 +25,77 @@ simulated on the blocks' extracted layouts.
 
 ## Results
 
-Figures come from the CI run of commit c3c3783 on a clean clone (`make
-layout` and `make cosim`, then `signoff run` on every configuration, as
-`.ci/run` does; fixed seeds 1 to 30), which leaves them in
-`build/signoff/NAME/spec/values.csv`. The four blocks are extracted from
-their layouts in every row; the wrapper, its estimated wire loads between
-blocks and the two flip-flops are netlists. Charges are those delivered
-through the run's own Cinj. The datasheet (`doc/datasheet.rst`) gives the
-settings, the curves and the conditions of each row.
+Figures come from `signoff sim` runs of each bench at each corner on commit
+bf58692, whose circuit, layout and benches are those of the submitted head
+(the runs that `.ci/run` makes, one bench and corner at a time, with fixed
+seeds 1 to 30). The four blocks are extracted from their layouts in every
+row; the wrapper, its estimated wire loads between blocks and the two
+flip-flops are netlists. A charge is the charge delivered into IN: each run
+reads Cinj as the whole capacitance from INJ into IN of the extracted
+layout, 11.0, 13.2 and 9.2 fF at tt, ss_cold and ff_hot, which is 7 to 11 %
+more than the drawn MIM alone. The datasheet (`doc/datasheet.rst`) gives
+the settings, the curves and the conditions of each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 46.0 | 43.3 | 49.3 | met |
-| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 379 | 451 | 328 | stretch |
-| DC threshold dispersion before trim, which the codes span (own row, 30 samples) | printed | 316 | 359 | 284 | printed |
-| Parts of the dispersion after trim, quantisation, pulsed minus DC, gain, and their sum in quadrature (own rows) | budget 47 e- | 35.9, 13.7, 2.2; 38.5 | 37.1, 14.0, 2.5; 39.7 | 39.7, 12.6, 2.0; 41.7 | met |
-| ENC at 100 fF | at most 200 e- | 181.8 | 173.5 | 187.6 | met |
-| ToT at 16000 e- | 0.4 to 1.0 us | 0.651 | 0.669 | 0.640 | met |
-| ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.396, 0.393 and 0.391 over the three corners | | | caught |
-| Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 2.9 | 1.8 | 2.9 | met |
+| Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 44.3 | 48.9 | 43.5 | met |
+| Threshold dispersion before trim at 1000 e- (30 samples) | printed | 411 | 479 | 364 | stretch |
+| DC threshold dispersion before trim, which the codes span (own row, 30 samples) | printed | 342 | 382 | 311 | printed |
+| Parts of the dispersion after trim, quantisation, pulsed minus DC, gain, and their sum in quadrature (own rows) | budget 47 e- | 34.0, 15.0, 2.0; 37.2 | 39.3, 16.4, 2.4; 42.7 | 33.0, 12.9, 2.1; 35.5 | met |
+| ENC at 100 fF | at most 200 e- | 197.7 | 186.3 | 207.4 | missed |
+| ToT at 16000 e- | 0.4 to 1.0 us | 0.634 | 0.654 | 0.618 | met |
+| ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.381 | 0.388 | 0.380 | caught |
+| Threshold shift from 0 to 2 pA at 70 C | at most 30 e- | 0.6 | 1.8 | 2.9 | met |
 | Preamplifier phase margin | at least 55 deg | 60.7 | 61.8 | 59.8 | met |
-| Settling after a supply ramp | at most 100 us | 73.5 | 72.8 | 73.9 | met |
+| Settling after a supply ramp | at most 100 us | 73.5 | 72.8 | 74.0 | met |
 | Power, idle | at most 10 uW | 8.95 | | | met |
 | Whole channel errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 | False hits after a 10 mV step of VDDA (own row) | 0 | 0 | 0 | 0 | met |
-| Threshold charge per mV of VDDA step, PRE's excursion over the pulsed gain (own row) | at most 10 e-/mV | 29.8 | 27.8 | 30.6 | missed |
+| Threshold charge per mV of VDDA step, PRE's excursion over the pulsed gain (own row) | at most 10 e-/mV | 32.4 | 29.8 | 33.8 | missed |
 | Trim controller through d_cosim, code against the DC code (5 samples) | at most 1 LSB | 1 | 1 | 1 | met |
-| Model against transistors, worst ToT error at 2000 to 16000 e- | at most 5 % | 2.94 | 4.07 | 3.47 | met |
-| ToT at 16000 e- on the model (own row) | 0.4 to 1.0 us | 0.657 | 0.673 | 0.644 | met |
-| ToT at 16000 e- on the model with one Ikrum copy stack left out (planted fault) | above 1.0 us | 1.12 to 1.20 over the three corners | | | caught |
+| Model against transistors, worst ToT error at 2000 to 16000 e- | at most 5 % | 3.16 | 4.37 | 3.05 | met |
+| ToT at 16000 e- on the model (own row) | 0.4 to 1.0 us | 0.639 | 0.659 | 0.620 | met |
+| ToT at 16000 e- on the model with one Ikrum copy stack left out (planted fault) | above 1.0 us | 1.13 | 1.18 | 1.09 | caught |
 | Trim controller bench failures, 40 pixels | 0 | 0 | | | met |
 | Unknown outputs after reset | 0 | 0 | | | met |
 | Planted logic fault (level at rest taken from the latch): bench failures | above 0 | 10 | | | caught |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.20, 0.094 | | | met |
 | Controller's routing, DRC and antenna violations | 0 | 0 | | | met |
-| Time walk, 3000 e- against 16000 e- | at most 25 ns | 44.0 | 42.7 | 46.4 | missed (stretch) |
-| ToT linearity from 2000 to 16000 e-, on the model | at most 5 % | 14.7 | 14.6 | 14.6 | missed (stretch) |
+| Time walk, 3000 e- against 16000 e- | at most 25 ns | 44.7 | 43.3 | 47.4 | missed (stretch) |
+| ToT linearity from 2000 to 16000 e-, on the model | at most 5 % | 15.1 | 14.8 | 14.5 | missed (stretch) |
 | Recovery after 100 ke- until a 1500 e- hit is seen (own row) | printed | 3.25 us | 3.0 us | 3.5 us | printed |
-| Macro-pixel dispersion before and after trim, 16 pixels, on the model (own rows) | printed | 330, 34.8 | 431, 41.7 | 288, 44.1 | printed |
-| Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 67.3 | 80.1 | 53.5 | missed (plan) |
-| PRE's peaking time after a 2000 e- hit (printed) | plan: 80 ns | 122.8 | 109.3 | 146.1 | missed (plan) |
+| Macro-pixel dispersion before and after trim, 16 pixels, on the model (own rows) | printed | 357, 42.7 | 466, 42.7 | 307, 36.8 | printed |
+| Trailing delay of OUT on the slow tail at 16000 e- (printed) | plan: 50 ns | 68.5 | 81.8 | 54.3 | missed (plan) |
+| PRE's peaking time after a 2000 e- hit (printed) | plan: 80 ns | 122.8 | 108.8 | 143.1 | missed (plan) |
 | Assembled channel, extracted flat, errors into the flip-flops | 0 | 0 | 0 | 0 | met |
 
-The controller's figures at ss_cold and ff_hot come from the own row's 5
-samples; the locked row draws its samples at tt only. The controller, its logic bench and its
-flow run as RTL and as a routed sky130hd netlist. The planted faults are
-caught in the same CI run: each turns its row into a failure at every
-corner.
+ENC misses the limit at ff_hot. With the charge counted as it enters IN the
+circuit's noise over its gain is 3.7 % over there, and 200.3, 188.6 and
+210.3 e- on the assembly's flat extraction (the noise bench on that netlist,
+outside CI). Three changes of the circuit that brought it under the limit
+or near it each worsened another row, and were withdrawn (note "ENC counted
+in delivered charge"). The logic's figures, which these changes do not
+touch, come from the CI run of commit c3c3783. The controller's row runs 5
+samples at each corner. The controller, its logic bench and its flow run as
+RTL and as a routed sky130hd netlist. The planted faults are caught at
+every corner, in runs of the same benches on copies with each fault's patch
+applied.
 
 A 30-sample sigma scatters by about 13 %, so the dispersion after trim passes
-with 95 % confidence only at 49.5 e- or less, which every corner reaches. A
-second draw of 30 samples at ss_cold (`signoff sim signoff/sintrim.toml trim
---corner ss_cold --samples 30 --seed 2026` on commit 4cd7206, the same
-sources) gave 47.6 e-. `signoff` labels the deck rows "schematic" in its
-table because the two kit flip-flops have no layout; the blocks in those runs
-are their Magic extractions. In that CI run a trim sample took 28.1 to
-49.7 s of CPU, a trim controller sample 118 to 152 s, a model corner 71 to
-82 s and a macro-pixel corner 345 to 368 s, and the run took 1512 s. The
-default Ikrum is 16 nA (note "Ikrum re-centred"); the doubled copy now
-leaves ToT only 1 to 2 % under 0.4 us. The trailing delay is the time from
-PRE falling through REF to OUT falling, printed by the tot bench; the plan
-allows 50 ns. The step is 128 e-, whose 16 codes span 2.68 sigma of the DC
-spread at ss_cold (note "Dispersion after trim without margin"). The supply
-row counts PRE's whole excursion after the step, so it also holds the
-discriminator pair's coupling onto PRE (note "Supply step charge on IN").
-In that CI run the assembled channel's bench lost the hit latch at ff_hot
-(two errors), because its time step crossed OUT's edge. With the step held
-to 0.5 ns it gives no error at any corner (`signoff sim
-signoff/sintrim_channel.toml channel --corner C` on commit 186e239; note "Hit
-latch lost to integration ringing"), which the table gives.
+with 95 % confidence only at 49.5 e- or less, which every corner reaches.
+`signoff` labels the deck rows "schematic" in its table because the two kit
+flip-flops have no layout; the blocks in those runs are their Magic
+extractions. In these runs a trim sample took 31.0 to 60.0 s of CPU, a trim
+controller sample 140 to 176 s, a model corner about 80 s and a
+macro-pixel corner 337 to 414 s, with seven runs sharing eight cores. The
+default Ikrum is 16 nA (note "Ikrum re-centred"). The trailing delay is
+the time from PRE falling through REF to OUT falling, printed by the tot
+bench; the plan allows 50 ns. The step is 128 e-. The supply row counts
+PRE's whole excursion after the step, so it also holds the discriminator
+pair's coupling onto PRE (note "Supply step charge on IN"); counted in the
+charge delivered into IN it is 8 to 11 % larger than before for the same
+circuit. The channel bench integrates at trtol 1 (note "Hit latch lost to
+integration ringing").
 
 Each drawn block and the assembled channel have their own configuration
 (`signoff/sintrim_BLOCK.toml`, `signoff/sintrim_channel.toml`) with DRC,
@@ -122,7 +124,7 @@ Other targets:
 | `make signoff` | The whole sign-off run. |
 | `make layout` | Writes every block's GDS and the assembled channel's into `build/gds/` from the scripts in `layout/`. |
 | `make drc lvs pex` | Runs that check on every block and on the assembly through their own configurations. |
-| `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst`. It takes about 15 minutes with two runs at a time and is not part of CI. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst`. It took 46 minutes with two runs at a time for commit 6792b59 and is not part of CI. |
 | `make model CORNER=tt` | Fits the Verilog-A model to the extracted blocks at one corner, prints each parameter beside its block run, and compares its ToT with the transistors'. About 65 s of CPU. |
 | `make macro CORNER=tt` | Trims the 2 by 8 macro-pixel of model channels at one corner, each pixel's mismatch taken from the extracted channel at its own seed, and prints each pixel's code and thresholds and the dispersions. About 5 minutes of CPU. |
 | `make logic` | Runs the trim controller's Icarus bench and reset test. |
@@ -143,8 +145,8 @@ each `signoff/sintrim_*.toml` checks one drawn block or the assembly. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`. CI (`.ci/run`) builds the
 layouts and the controller's d_cosim library, runs `make test` and then
-`signoff run` on every configuration. It took 1177 s on 8 cores for commit
-246b930.
+`signoff run` on every configuration. It took 1872 s on 8 cores for commit
+0b99d14.
 
 ## Layout of the repository
 
