@@ -28,7 +28,8 @@ simulated on the blocks' extracted layouts.
 Figures come from `signoff sim` runs of each bench at each corner on commit
 bf58692, whose circuit, layout and benches are those of the submitted head
 (the runs that `.ci/run` makes, one bench and corner at a time, with fixed
-seeds 1 to 30). The four blocks are extracted from their layouts in every
+seeds 1 to 30). The CI run of commit 22929c0 on a clean clone gave the same
+figures. The four blocks are extracted from their layouts in every
 row; the wrapper, its estimated wire loads between blocks and the two
 flip-flops are netlists. A charge is the charge delivered into IN: each run
 reads Cinj as the whole capacitance from INJ into IN of the extracted
@@ -41,7 +42,7 @@ the settings, the curves and the conditions of each row.
 | Threshold dispersion after trim at 1000 e- (30 samples) | at most 60 e- | 44.3 | 48.9 | 43.5 | met |
 | Threshold dispersion before trim at 1000 e- (30 samples) | printed | 411 | 479 | 364 | stretch |
 | DC threshold dispersion before trim, which the codes span (own row, 30 samples) | printed | 342 | 382 | 311 | printed |
-| Parts of the dispersion after trim, quantisation, pulsed minus DC, gain, and their sum in quadrature (own rows) | budget 47 e- | 34.0, 15.0, 2.0; 37.2 | 39.3, 16.4, 2.4; 42.7 | 33.0, 12.9, 2.1; 35.5 | met |
+| Parts of the dispersion after trim, quantisation, pulsed minus DC, gain, and their sum in quadrature (own rows) | budget 47 e- | 34.0, 15.0, 2.0; 37.2 | 39.3, 16.4, 2.4; 42.6 | 33.0, 12.9, 2.1; 35.4 | met |
 | ENC at 100 fF | at most 200 e- | 197.7 | 186.3 | 207.4 | missed |
 | ToT at 16000 e- | 0.4 to 1.0 us | 0.634 | 0.654 | 0.618 | met |
 | ToT at 16000 e- with the Ikrum copy doubled (planted fault) | below 0.4 us | 0.381 | 0.388 | 0.380 | caught |
@@ -85,9 +86,9 @@ A 30-sample sigma scatters by about 13 %, so the dispersion after trim passes
 with 95 % confidence only at 49.5 e- or less, which every corner reaches.
 `signoff` labels the deck rows "schematic" in its table because the two kit
 flip-flops have no layout; the blocks in those runs are their Magic
-extractions. In these runs a trim sample took 31.0 to 60.0 s of CPU, a trim
-controller sample 140 to 176 s, a model corner about 80 s and a
-macro-pixel corner 337 to 414 s, with seven runs sharing eight cores. The
+extractions. In the CI run of commit 22929c0 a trim sample took 30.8 to
+52.4 s of CPU, a trim controller sample 142 to 167 s, a model corner 68.5 to
+80.8 s and a macro-pixel corner 358 to 419 s, and the run took 1786 s. The
 default Ikrum is 16 nA (note "Ikrum re-centred"). The trailing delay is
 the time from PRE falling through REF to OUT falling, printed by the tot
 bench; the plan allows 50 ns. The step is 128 e-. The supply row counts
@@ -145,8 +146,8 @@ each `signoff/sintrim_*.toml` checks one drawn block or the assembly. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`. CI (`.ci/run`) builds the
 layouts and the controller's d_cosim library, runs `make test` and then
-`signoff run` on every configuration. It took 1872 s on 8 cores for commit
-0b99d14.
+`signoff run` on every configuration. It took 1786 s on 8 cores for commit
+22929c0.
 
 ## Layout of the repository
 
