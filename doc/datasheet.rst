@@ -48,8 +48,8 @@ Ports
      - Bias reference, 0.5 uA sourced into the pin from VDDA.
    * - ITRIM
      - current in
-     - Trim DAC reference, about 8 to 12 nA sourced into the pin, set once
-       per chip (see "Settings").
+     - Trim DAC reference, sourced into the pin. The settings take 6.7 to
+       9.8 nA over the corners (see "Settings").
    * - TRIM0 to TRIM3
      - logic in
      - Trim code, levels on the digital supply DVDD. TRIM3 is the MSB.
@@ -105,13 +105,15 @@ every threshold, ENC and dispersion in electrons with it.
 Settings
 --------
 
-IREF is 0.5 uA at every corner. VTH and ITRIM are chip-wide settings. You set
-them once per chip from a pixel without mismatch, or from the mean of many
-pixels:
+IREF is 0.5 uA at every corner. VTH and ITRIM are chip-wide settings, which
+you set from a pixel without mismatch, or from the mean of many pixels:
 
 1. Set ITRIM so that one code moves the DC threshold by 128 e- near 1000 e-.
 2. Set VTH so that the nominal pixel's pulsed threshold at 1000 e- lies
    half a step above code 8, between codes 7 and 8.
+3. VTH is absolute and PRE's rest follows temperature and supply, so set VTH
+   at the temperature and supply that the chip runs at, and set it again
+   whenever either moves.
 
 The settings that the trim bench finds are these.
 
@@ -140,19 +142,22 @@ The settings that the trim bench finds are these.
      - 109 to 142
 
 A fixed ITRIM does not serve, because the step would then follow the resistor
-corner and Cf and would range from 0.75 to 1.29 times its value over the
-corners.
+corner and Cf. At the tt setting the step would be 1.20 times its value at
+ss_cold and 0.82 times at ff_hot, the ratios of the settings' ITRIM.
 
 Threshold line
 ~~~~~~~~~~~~~~
 
-Each channel draws 0.149 uA from VTH at every code (power bench, tt), because
-unused DAC units are steered to VTH. Along a column fed from one end, the
-drop at the far end grows with the square of the column's length. For a drop
-under one step, the line resistance per pixel must stay below
-2·V_step/(I·N·(N+1)), where V_step is one step in volts (0.73 mV at ss_cold,
-the smallest, from 128 e- at 5.74 uV/e-), I is the current per channel and
-N is the number of pixels on the line.
+Each channel draws 15 unit copies of ITRIM from VTH at every code, because
+unused DAC units are steered to VTH and the set ones draw through the step
+resistor. The power bench measures 0.149 uA at an ITRIM of 9.6 nA (tt), which
+is 15.5 times ITRIM. Along a column fed from one end, the drop at the far end
+grows with the square of the column's length. For a drop under one step, the
+line resistance per pixel must stay below 2·V_step/(I·N·(N+1)), where V_step
+is one step in volts, I is the current per channel and N is the number of
+pixels on the line. The table takes the smallest step, 0.73 mV at ss_cold
+(128 e- at 5.74 uV/e-), and the current at the largest ITRIM of the settings,
+15.5 times 9.825 nA (ff_hot), which is 0.152 uA, so it holds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +166,17 @@ N is the number of pixels on the line.
      - Line resistance per pixel
      - Whole line
    * - 64
-     - 2.4 Ohm
-     - 152 Ohm
+     - 2.3 Ohm
+     - 148 Ohm
    * - 128
-     - 0.60 Ohm
-     - 76 Ohm
+     - 0.58 Ohm
+     - 75 Ohm
    * - 256
      - 0.15 Ohm
-     - 38 Ohm
+     - 37 Ohm
    * - 400
-     - 0.061 Ohm
-     - 25 Ohm
+     - 0.060 Ohm
+     - 24 Ohm
 
 A line fed from both ends carries a quarter of that drop.
 

@@ -20,11 +20,10 @@ VTH - code x I_LSB x 100 kOhm. Its PMOS input pair (96 um by 0.5 um a side,
 1.2 uA of tail) is loaded by about 0.7 MOhm of poly a side, so the first
 stage stays linear at rest. A small PMOS pair into an NMOS mirror turns A
 and B into one swing at Z, which rests near VSSA, and two inverters drive
-OUT. The block draws 1.88 uA at tt (its own bench on the schematic). The note "Discriminator first stage
-saturating at rest" explains why the first cut's diode-loaded stage was too
-slow, and "Discriminator loads on high-resistance poly" why the loads are 0.7 MOhm. OUT drives
-the ToT register
-(``sky130_fd_sc_hd__dfxtp_1`` at 40 MHz) and the hit latch
+OUT. The note "Discriminator first stage saturating at rest" explains why
+the first cut's diode-loaded stage was too slow, and "Discriminator loads on
+high-resistance poly" why the loads are 0.7 MOhm. OUT drives the ToT
+register (``sky130_fd_sc_hd__dfxtp_1`` at 40 MHz) and the hit latch
 (``sky130_fd_sc_hd__dfrtp_1``).
 
 Krummenacher feedback
@@ -44,9 +43,10 @@ commit bf58692, datasheet section "Overload recovery").
 
 Two things set the pair's size. Its offset counts fully in the threshold
 spread, and its channel charge couples PRE into IN through the common source.
-At 16 um2 a device gives about 1.2 mV of offset and the loop keeps more than
-70 degrees of phase margin (stability bench); the note "Krummenacher pair
-loading the loop" gives the failure at 40 um2.
+At 16 um2 a device gives about 1.2 mV of offset and the loop keeps 59.8 to
+61.8 degrees of phase margin (stability bench, ``signoff sim`` on commit
+bf58692). The note "Krummenacher pair loading the loop" gives the failure at
+40 um2.
 
 Bias and noise
 --------------
