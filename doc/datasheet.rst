@@ -170,9 +170,9 @@ pixels on the line. The table takes the smallest step, 0.73 mV at ss_cold
      - 148 Ohm
    * - 128
      - 0.58 Ohm
-     - 75 Ohm
+     - 74 Ohm
    * - 256
-     - 0.15 Ohm
+     - 0.146 Ohm
      - 37 Ohm
    * - 400
      - 0.060 Ohm
